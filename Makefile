@@ -1,0 +1,39 @@
+# BORLAP: SKY130 layout primitives and the sdm2 modulator
+
+VENV ?= .venv
+PYTHON := $(VENV)/bin/python
+# klayout comes from $(PYTHON_EXE) where that interpreter has it, otherwise from PyPI
+KLAYOUT_PYTHON := $(shell $(PYTHON_EXE) -c 'import klayout.db' >/dev/null 2>&1 && echo $(PYTHON_EXE))
+BASE_PYTHON := $(or $(KLAYOUT_PYTHON),python3)
+SITE := $(if $(KLAYOUT_PYTHON),--system-site-packages,)
+PYTEST_FLAGS ?= -q
+
+.PHONY: all env prims mod check test signoff-prims clean
+
+all: mod
+
+env: $(VENV)/.done
+
+$(VENV)/.done: pyproject.toml
+	$(BASE_PYTHON) -m venv $(SITE) $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet numpy scipy matplotlib pytest $(if $(KLAYOUT_PYTHON),,klayout)
+	touch $@
+
+prims: env
+	$(PYTHON) -m borlap.sweep --out build/prims
+
+signoff-prims: prims
+	signoff run signoff/prims.toml
+
+test: env prims
+	$(PYTHON) -m pytest $(PYTEST_FLAGS)
+
+# The modulator does not exist yet: sign off what exists and print what is pending.
+mod: signoff-prims
+	@echo "pending:"; cat signoff/pending
+
+check: signoff-prims test
+
+clean:
+	rm -rf build
