@@ -34,6 +34,7 @@ class Cell:
         options = db.SaveLayoutOptions()
         options.select_cell(self.top.cell_index())
         options.write_context_info = False
+        options.gds2_write_timestamps = False
         self.layout.write(str(paths["gds"]), options)
         paths["spice"].write_text(self.spice)
         paths["sym"].write_text(self.symbol)
@@ -45,8 +46,3 @@ def new_layout():
     layout.dbu = tech.DBU
     return layout
 
-
-def flatten_into(cell):
-    """Flatten the cell in place so that the GDS holds one cell of its own name."""
-    cell.flatten(-1, True)
-    return cell

@@ -28,6 +28,7 @@ CASES = [
     ("guarded nfet opening", guarded, {"kind": "nfet", "inner_w": 1.275, "inner_h": 1.71}, ["1.275", "difftap.3"], {"kind": "nfet", "inner_w": 1.28, "inner_h": 1.71}),
     ("guarded pfet opening", guarded, {"kind": "pfet", "inner_w": 1.28, "inner_h": 1.705}, ["1.705", "difftap.3"], {"kind": "pfet", "inner_w": 1.28, "inner_h": 1.71}),
     ("guarded latch-up", guarded, {"kind": "nfet", "inner_w": 30.0, "inner_h": 30.0}, ["LU.2", "15"], {"kind": "nfet", "inner_w": 29.99, "inner_h": 29.99}),
+    ("guarded latch-up pfet", guarded, {"kind": "pfet", "inner_w": 30.0, "inner_h": 30.0}, ["LU.3", "15"], {"kind": "pfet", "inner_w": 29.99, "inner_h": 29.99}),
     ("isolated nfet w", isolated_nfet, {"w": 0.415}, ["difftap.2", "0.415"], {"w": 0.42}),
     ("isolated nfet l", isolated_nfet, {"l": 0.145}, ["poly.1a", "0.145"], {"l": 0.15}),
     ("mim w", mim_unit, {"w": 0.995}, ["capm.1", "0.995"], {"w": 1.0}),

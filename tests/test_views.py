@@ -2,6 +2,7 @@ import os
 import re
 import shutil
 import subprocess
+import time
 
 import klayout.db as db
 import pytest
@@ -68,3 +69,11 @@ def test_xschem_netlists_the_symbol_as_the_subcircuit(tmp_path, generator, argum
     ports = " ".join(f"net{n + 1}" for n in range(len(cell.ports)))
     assert re.search(rf"^x1 {ports} {name}$", netlist, re.M), netlist
     assert cell.spice.strip() in netlist
+
+
+def test_gds_bytes_do_not_carry_the_time(tmp_path):
+    tgate(out=tmp_path / "first")
+    time.sleep(1.1)
+    tgate(out=tmp_path / "second")
+    name = "tgate_wn1p0_wp2p0_l0p15.gds"
+    assert (tmp_path / "first" / name).read_bytes() == (tmp_path / "second" / name).read_bytes()

@@ -65,20 +65,24 @@ def fit(length, size, space, margin, most=None):
     return count, snap_down((length - span) // 2)
 
 
-def cut_array(cell, cut, box, margin_x, margin_y, most_columns=None, most_rows=None):
-    """Fill box with the cut layer's least squares at least spacing, centred. Returns the cuts' bounding box, or None."""
-    name, size_rule, space_rule = tech.CUTS[cut]
+def cuts(cut, box, margin_x, margin_y, most_columns=None, most_rows=None):
+    """The cut layer's least squares at least spacing, centred in box: a list of boxes, empty where none fits."""
+    _, size_rule, space_rule = tech.CUTS[cut]
     size, space = tech.nm(size_rule), tech.nm(space_rule)
     columns, x0 = fit(box.width(), size, space, margin_x, most_columns)
     rows, y0 = fit(box.height(), size, space, margin_y, most_rows)
-    if not columns or not rows:
-        return None
     pitch = size + space
-    for column in range(columns):
-        for row in range(rows):
-            x, y = box.left + x0 + column * pitch, box.bottom + y0 + row * pitch
-            rect(cell, name, (x, y, x + size, y + size))
-    return db.Box(box.left + x0, box.bottom + y0, box.left + x0 + columns * pitch - space, box.bottom + y0 + rows * pitch - space)
+    return [db.Box(x, y, x + size, y + size) for x in range(box.left + x0, box.left + x0 + columns * pitch, pitch)
+            for y in range(box.bottom + y0, box.bottom + y0 + rows * pitch, pitch)]
+
+
+def cut_array(cell, cut, box, margin_x, margin_y, most_columns=None, most_rows=None, draw=True):
+    """Fill box with cuts (see cuts). Returns their bounding box, or None."""
+    found = cuts(cut, box, margin_x, margin_y, most_columns, most_rows)
+    if draw:
+        for one in found:
+            rect(cell, tech.CUTS[cut][0], one)
+    return sum(found, db.Box()) if found else None
 
 
 def with_area(box, area_um2, horizontal=True):

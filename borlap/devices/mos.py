@@ -7,6 +7,7 @@ import klayout.db as db
 
 from ..tech import sky130 as tech
 from . import geometry as geo
+from . import wires
 from .geometry import rect
 
 SIDES = ("top", "bottom", "both")
@@ -123,29 +124,16 @@ def mos(layout, kind, w, l, fingers=1, gate="top"):
 
 def _column(cell, column, draw):
     """Contacts, li and met1 on one source or drain column; returns the met1 box."""
-    licon_box = db.Box(column.left, column.bottom, column.right, column.top)
-    margin = tech.nm("licon.5c")
-    count, offset = geo.fit(column.height(), tech.nm("licon.1"), tech.nm("licon.2"), margin)
-    if not count:
+    contacts = geo.cut_array(cell, "licon", column, 0, tech.nm("licon.5c"), draw=draw)
+    if contacts is None:
         raise ValueError("a source or drain column has no room for a contact")
-    span = count * tech.nm("licon.1") + (count - 1) * tech.nm("licon.2")
-    li = db.Box(column.left, column.bottom + offset - tech.nm("li.5"), column.right, column.bottom + offset + span + tech.nm("li.5"))
+    li = geo.grow(contacts, 0, tech.nm("li.5"))
+    mcons = geo.cut_array(cell, "mcon", li, 0, 0, draw=draw)
+    met1 = geo.with_area(geo.grow(mcons, tech.nm("m1.4"), tech.nm("m1.5")), tech.rule("m1.6"), horizontal=False)
     if draw:
-        geo.cut_array(cell, "licon", licon_box, 0, margin)
         rect(cell, "li", li)
-    mcons = geo.cut_array(cell, "mcon", li, 0, 0) if draw else _mcon_bbox(li)
-    met1 = geo.grow(mcons, tech.nm("m1.4"), tech.nm("m1.5"))
-    met1 = geo.with_area(met1, tech.rule("m1.6"), horizontal=False)
-    if draw:
         rect(cell, "met1", met1)
     return met1
-
-
-def _mcon_bbox(box):
-    size, space = tech.nm("ct.1"), tech.nm("ct.2")
-    columns, x0 = geo.fit(box.width(), size, space, 0)
-    rows, y0 = geo.fit(box.height(), size, space, 0)
-    return db.Box(box.left + x0, box.bottom + y0, box.left + x0 + columns * (size + space) - space, box.bottom + y0 + rows * (size + space) - space)
 
 
 def _gate_bar(cell, left, right, w_units, side, draw):
@@ -158,21 +146,15 @@ def _gate_bar(cell, left, right, w_units, side, draw):
         bar = db.Box(left, w_units + BAR_GAP, right, w_units + BAR_GAP + BAR_HEIGHT)
     else:
         bar = db.Box(left, -BAR_GAP - BAR_HEIGHT, right, -BAR_GAP)
-    licons = db.Box(bar.left, bar.bottom + tech.nm("licon.8a"), bar.right, bar.top - tech.nm("licon.8a"))
-    count, offset = geo.fit(licons.width(), tech.nm("licon.1"), tech.nm("licon.2"), tech.nm("licon.8"))
-    span = count * tech.nm("licon.1") + (count - 1) * tech.nm("licon.2")
-    cuts = db.Box(licons.left + offset, licons.bottom, licons.left + offset + span, licons.top)
-    li = geo.grow(cuts, tech.nm("li.5"), 0)
-    mcons = _mcon_bbox(li)
+    contacts = geo.cut_array(cell, "licon", bar, tech.nm("licon.8"), tech.nm("licon.8a"), draw=draw)
+    li = geo.grow(contacts, tech.nm("li.5"), 0)
+    mcons = geo.cut_array(cell, "mcon", li, 0, 0, draw=draw)
     met1 = geo.grow(mcons, tech.nm("m1.5"), tech.nm("m1.4"))
-    met1 = db.Box(min(met1.left, li.left), met1.bottom, max(met1.right, li.right), met1.top)
-    met1 = geo.with_area(met1, tech.rule("m1.6"))
+    met1 = geo.with_area(db.Box(min(met1.left, li.left), met1.bottom, max(met1.right, li.right), met1.top), tech.rule("m1.6"))
     if draw:
         rect(cell, "poly", bar)
-        geo.cut_array(cell, "licon", licons, tech.nm("licon.8"), 0)
-        rect(cell, "npc", geo.grow(cuts, tech.nm("licon.15")))
+        rect(cell, "npc", geo.grow(contacts, tech.nm("licon.15")))
         rect(cell, "li", li)
-        geo.cut_array(cell, "mcon", li, 0, 0)
         rect(cell, "met1", met1)
     return met1
 
@@ -182,8 +164,6 @@ def join_columns(top, device, shift):
     its middle, drawn in top where device is placed by shift. The gate must be on top. Returns (source, drain) boxes."""
     if "bottom" in device.gate:
         raise ValueError("join_columns needs the space under the diffusion, so the gate must be on top only")
-    from . import wires
-
     sources = [shift * box for box in device.source]
     drains = [shift * box for box in device.drain]
     if len(sources) + len(drains) <= 2:

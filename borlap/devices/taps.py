@@ -13,7 +13,7 @@ TAP_ENCLOSURE = tech.nm("licon.5a")
 
 def least_width(rows):
     """Least tap width that holds rows of contacts."""
-    return rows * tech.nm("licon.1") + (rows - 1) * tech.nm("licon.2") + 2 * max(TAP_ENCLOSURE, 0)
+    return rows * tech.nm("licon.1") + (rows - 1) * tech.nm("licon.2") + 2 * TAP_ENCLOSURE
 
 
 def implant_of(kind):

@@ -34,15 +34,16 @@ def label_device(top, device, shift):
     geo.label(top, "met1", "S", shift * device.source[0])
 
 
-def check_room(what, width, height, extent):
+def check_room(what, width, height, extent, latch_up="LU.2"):
     need_w, need_h = extent.width() + 2 * CLEARANCE, extent.height() + 2 * CLEARANCE
     if width < need_w or height < need_h:
         raise ValueError(f"inner {width * tech.DBU:g} x {height * tech.DBU:g} um does not hold {what} "
                          f"({need_w * tech.DBU:g} x {need_h * tech.DBU:g} um with {CLEARANCE * tech.DBU:g} um to the tap, difftap.3 and poly.5)")
-    # The farthest diffusion from the ring: half the opening across its shorter side.
+    # Half the shorter side of the opening bounds the distance from the centred device to the ring.
     reach = min(width, height) // 2
-    if reach >= tech.nm("LU.2"):
-        raise ValueError(f"inner {width * tech.DBU:g} x {height * tech.DBU:g} um leaves diffusion {reach * tech.DBU:g} um from the ring, beyond LU.2 ({tech.rule('LU.2')} um)")
+    if reach >= tech.nm(latch_up):
+        raise ValueError(f"inner {width * tech.DBU:g} x {height * tech.DBU:g} um leaves diffusion {reach * tech.DBU:g} um from the ring, "
+                         f"beyond {latch_up} ({tech.rule(latch_up)} um)")
 
 
 def guarded(kind, inner_w=2.0, inner_h=2.0, ring_w=0.29, rows=1, out="build/prims"):
@@ -52,7 +53,7 @@ def guarded(kind, inner_w=2.0, inner_h=2.0, ring_w=0.29, rows=1, out="build/prim
     ring_kind, supply = ("p", "VSS") if kind == "nfet" else ("n", "VDD")
     width, height, ring, rows = rings.check_ring(ring_kind, inner_w, inner_h, ring_w, rows, filled=True)
     scratch = new_layout()
-    check_room(f"a {kind}", width, height, drawn_extent(mosfet.mos(scratch, kind, **DEVICE).cell))
+    check_room(f"a {kind}", width, height, drawn_extent(mosfet.mos(scratch, kind, **DEVICE).cell), "LU.2" if kind == "nfet" else "LU.3")
 
     name = rings.ring_name(ring_kind, inner_w, inner_h, ring_w, rows, filled=kind == "pfet") + f"_{kind}"
     layout = new_layout()

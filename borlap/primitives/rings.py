@@ -17,7 +17,7 @@ LEAST_INNER = {"p": tech.nm("nsd.2") + 2 * tech.nm("nsd.5a"), "n": tech.nm("nwel
 
 @dataclasses.dataclass
 class Ring:
-    """A drawn ring. Boxes in db units in the frame where the inner opening starts at (0, 0)."""
+    """A drawn ring, its boxes in db units in the frame of the cell it was drawn into."""
 
     kind: str
     inner: db.Box

@@ -49,4 +49,4 @@ A guard ring alone holds no device, and signoff's lvs refuses such a cell in an 
 
 The last run ends in `SIGNOFF OPEN`. drc, lvs and pex pass on all 49 cells. The open rows are the pair, mirror and capacitor reference rows, which come with the next part, and `tgate_ron`: the DAC gate named by that row (wn 1 um, wp 2 um, l 0.15 um) reads 2083 ohm at tt and 2817 ohm at ss 0.2 V below VDDA, where its pfet carries the current, against a limit of 2000 ohm. A gate with wp 3 um meets the same limit at every corner (1859 ohm at ss), and the row dac_tgate_ron holds it there. `doc/tgate_ron.md` gives the attempts and the hand calculation.
 
-Time to generate the DAC tgate and sign it off as one whole process (drc, lvs, pex and the tgate bench at three corners): median of five runs 3.5 s, with `benches/time_tgate.sh` on an 8-core machine.
+Time to generate the DAC tgate and sign it off as one whole process (drc, lvs, pex and the tgate bench at three corners): median of five runs 4.0 s (3.5 to 4.3 s), with `benches/time_tgate.sh` on an 8-core machine.
