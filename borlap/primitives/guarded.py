@@ -48,6 +48,7 @@ def check_room(what, width, height, extent, latch_up="LU.2"):
 
 def guarded(kind, inner_w=2.0, inner_h=2.0, ring_w=0.29, rows=1, out="build/prims"):
     """A minimum nfet in a p+ tap ring (kind nfet) or a minimum pfet in a filled n-well ring (kind pfet)."""
+    # CHECK
     if kind not in ("nfet", "pfet"):
         raise ValueError(f"kind must be nfet or pfet, not {kind!r}")
     ring_kind, supply = ("p", "VSS") if kind == "nfet" else ("n", "VDD")
@@ -55,6 +56,7 @@ def guarded(kind, inner_w=2.0, inner_h=2.0, ring_w=0.29, rows=1, out="build/prim
     scratch = new_layout()
     check_room(f"a {kind}", width, height, drawn_extent(mosfet.mos(scratch, kind, **DEVICE).cell), "LU.2" if kind == "nfet" else "LU.3")
 
+    # PLACE
     name = rings.ring_name(ring_kind, inner_w, inner_h, ring_w, rows, filled=kind == "pfet") + f"_{kind}"
     layout = new_layout()
     top = layout.create_cell(name)
@@ -63,6 +65,7 @@ def guarded(kind, inner_w=2.0, inner_h=2.0, ring_w=0.29, rows=1, out="build/prim
     device = mosfet.mos(layout, kind, **DEVICE)
     shift = place_centered(top, device, opening)
 
+    # PINS
     label_device(top, device, shift)
     geo.label(top, "met1", supply, drawn.sides["bottom"])
     cell = Cell(name, layout, top, ["D", "G", "S", supply], device.spice("M1", "D", "G", "S", supply), {supply: None})

@@ -17,6 +17,7 @@ OUTSIDE = 300  # n-well to the substrate ring's tap
 
 def isolated_nfet(w=1.0, l=0.15, fingers=1, out="build/prims"):
     """nfet_01v8 in a p-tap ring (VSSA), inside a deep n-well with its n-well ring (VDDA), in a substrate ring (VSUB)."""
+    # CHECK
     mosfet.check_size("nfet", w, l)
     fingers = mosfet.check_fingers(fingers)
     name = f"isolated_nfet_w{mosfet.tag(w)}_l{mosfet.tag(l)}_f{fingers}"

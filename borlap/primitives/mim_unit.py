@@ -12,8 +12,11 @@ PORTS = ["TOP", "BOT"]
 
 def mim_unit(w=10.0, l=10.0, out="build/prims"):
     """A w x l um MiM capacitor cell. The bottom plate's tab carries a via stack to a met1 pin."""
+    # CHECK
     capacitor.check_size(w, l)
     name = f"mim_unit_w{capacitor.tag(w)}_l{capacitor.tag(l)}"
+
+    # PLACE
     layout = new_layout()
     top = layout.create_cell(name)
     unit = capacitor.mim(layout, w, l)

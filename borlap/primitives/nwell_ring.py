@@ -12,13 +12,18 @@ def nwell_ring(inner_w=2.0, inner_h=2.0, ring_w=0.29, rows=1, filled=False, dnwe
 
     filled spreads the n-well over the opening; dnwell puts a deep n-well under a hollow ring.
     """
+    # CHECK
     if filled and dnwell:
         raise ValueError("a deep n-well ring is hollow: filled and dnwell exclude each other")
     width, height, ring, rows = rings.check_ring("n", inner_w, inner_h, ring_w, rows, filled)
     name = rings.ring_name("n", inner_w, inner_h, ring_w, rows, filled, dnwell)
+
+    # PLACE
     layout = new_layout()
     top = layout.create_cell(name)
     drawn = rings.draw_ring(top, "n", db.Box(0, 0, width, height), ring, rows, filled, dnwell)
+
+    # PINS
     geo.label(top, "met1", "VDD", drawn.sides["bottom"])
     cell = Cell(name, layout, top, ["VDD"], [])
     if out is not None:

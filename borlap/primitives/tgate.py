@@ -42,6 +42,7 @@ def check(wn, wp, l, fingers):
 
 def tgate(wn=1.0, wp=2.0, l=0.15, fingers=1, out="build/prims"):
     """Transmission gate with total widths wn and wp split over fingers. Writes its views into out unless out is None."""
+    # CHECK
     fingers, widths = check(wn, wp, l, fingers)
     name = name_of(wn, wp, l, fingers)
     layout = new_layout()
