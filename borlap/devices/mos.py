@@ -26,7 +26,6 @@ class Mos:
     source: list  # met1 columns on the source, from left to right
     drain: list
     gate: dict  # side: met1 bar
-    extent: dict  # layer name: bounding box of what the device draws on it
 
     @property
     def model(self):
@@ -90,26 +89,19 @@ def mos(layout, kind, w, l, fingers=1, gate="top"):
     columns = [db.Box(x, 0, x + tech.nm("licon.1"), w_units)
                for x in [tech.nm("licon.5a")] + [left + l_units + tech.nm("licon.11") for left in gates]]
     sides = ["top", "bottom"] if gate == "both" else [gate]
-    extent = {}
     if draw:
         rect(cell, "diff", diff)
-        implant = "nsdm" if kind == "nfet" else "psdm"
-        extent[implant] = rect(cell, implant, geo.grow(diff, tech.nm("nsd.5a")))
+        rect(cell, "nsdm" if kind == "nfet" else "psdm", geo.grow(diff, tech.nm("nsd.5a")))
         if kind == "pfet":
-            extent["nwell"] = rect(cell, "nwell", geo.grow(diff, tech.nm("difftap.8")))
+            rect(cell, "nwell", geo.grow(diff, tech.nm("difftap.8")))
 
     # ROUTE
     source, drain, bars = [], [], {}
-    met1 = []
     for index, column in enumerate(columns):
-        box = _column(cell, column, draw)
-        (source if index % 2 == 0 else drain).append(box)
-        met1.append(box)
+        (source if index % 2 == 0 else drain).append(_column(cell, column, draw))
     bottom, top = -tech.nm("poly.8"), w_units + tech.nm("poly.8")
     for side in sides:
-        bar = _gate_bar(cell, gates[0], gates[-1] + l_units, w_units, side, draw)
-        bars[side] = bar
-        met1.append(bar)
+        bars[side] = _gate_bar(cell, gates[0], gates[-1] + l_units, w_units, side, draw)
         if side == "top":
             top = w_units + BAR_GAP + BAR_HEIGHT
         else:
@@ -117,9 +109,7 @@ def mos(layout, kind, w, l, fingers=1, gate="top"):
     if draw:
         for left in gates:
             rect(cell, "poly", (left, bottom, left + l_units, top))
-    extent["met1"] = sum(met1, db.Box())
-    extent["diff"] = diff
-    return Mos(kind, w, l, fingers, cell, diff, source, drain, bars, extent)
+    return Mos(kind, w, l, fingers, cell, diff, source, drain, bars)
 
 
 def _column(cell, column, draw):
