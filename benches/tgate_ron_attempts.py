@@ -3,14 +3,13 @@
 Run from the project's root: .venv/bin/python benches/tgate_ron_attempts.py
 """
 
-import os
-import re
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from borlap.analysis.ngspice import figures, run  # noqa: E402
+from borlap.analysis.switch_ron import pdk_library  # noqa: E402
 from borlap.primitives.tgate import tgate  # noqa: E402
 
 CORNERS = [("tt", 27, 1.8), ("ss", 85, 1.62), ("ff", -40, 1.98)]
@@ -47,21 +46,18 @@ echo "rail = $&rail"
 
 
 def main():
-    library = Path(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+    library = pdk_library()
     with tempfile.TemporaryDirectory() as folder:
-        folder = Path(folder)
-        (folder / ".spiceinit").write_text("set num_threads=1\n")
         print("| gate | corner | low end | high end | high end, rail side at the rail |")
         print("|---|---|---|---|---|")
         for label, parameters in GATES.items():
             cell = tgate(**parameters, out=folder).name
             for corner, temp, vdd in CORNERS:
-                (folder / "run.sp").write_text(DECK.format(library=library, corner=corner, temp=temp, vdd=vdd, cell=cell))
-                done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, check=True)
-                found = dict(re.findall(r"^(low|high|rail) = (\S+)", done.stdout, re.M))
-                if len(found) != 3:
-                    raise SystemExit(f"{cell} at {corner}: no readings in\n{done.stdout}")
-                print(f"| {label} ({cell}) | {corner} | " + " | ".join(f"{float(found[key]):.0f}" for key in ("low", "high", "rail")) + " |")
+                done = run(folder, DECK.format(library=library, corner=corner, temp=temp, vdd=vdd, cell=cell).splitlines())
+                found = figures(done.stdout)
+                if done.returncode or not {"low", "high", "rail"} <= found.keys():
+                    raise SystemExit(f"{cell} at {corner}: no readings in\n{done.stdout}{done.stderr}")
+                print(f"| {label} ({cell}) | {corner} | " + " | ".join(f"{found[key]:.0f}" for key in ("low", "high", "rail")) + " |")
 
 
 if __name__ == "__main__":

@@ -1,43 +1,17 @@
-"""Running the project's bench decks in ngspice on generated schematics, as the tests need them."""
+"""The tests' use of borlap.analysis.ngspice: a failed run fails the test."""
 
-import os
-import re
-import shutil
-import subprocess
-from pathlib import Path
+from borlap.analysis.ngspice import bench_deck, figures, run
+from borlap.analysis.switch_ron import pdk_library
+
+__all__ = ["bench_deck", "figures", "kit_library", "run_ngspice"]
 
 
 def kit_library():
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set"
-    library = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    assert library.is_file(), f"no model library at {library}"
-    return library
+    return pdk_library()
 
 
 def run_ngspice(folder, lines, settings=(), check=True):
-    """Run lines as a batch deck in folder with one thread; returns the completed process."""
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    (folder / ".spiceinit").write_text("".join(f"set {setting}\n" for setting in ("num_threads=1", *settings)))
-    (folder / "run.sp").write_text("\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
+    result = run(folder, lines, settings)
     if check:
         assert result.returncode == 0, result.stdout + result.stderr
     return result
-
-
-def bench_deck(bench, includes, vdd=1.8, corner="tt", temp=27):
-    """A bench deck made runnable outside signoff: models, supply, temperature and cell files added."""
-    return [
-        f"* {Path(bench).name} at {corner}, {temp} C, {vdd} V",
-        f".lib {kit_library()} {corner}",
-        f".param vdd={vdd}",
-        f".temp {temp}",
-        *(f".include {path}" for path in includes),
-        *Path(bench).read_text().splitlines()[1:],
-    ]
-
-
-def figures(output):
-    """{name: value} of the 'name = number' lines that a bench prints."""
-    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)\s*$", output, re.M)}
