@@ -10,21 +10,19 @@ cat > "$folder/prims.toml" <<TOML
 include = "signoff/prims.limits.toml"
 name = "prims"
 [library]
-cells = ["tgate_wn1p0_wp2p0_l0p15"]
+cells = ["tgate_wn1p0_wp3p0_l0p15"]
 layout = "$folder/{cell}.gds"
 schematic = "$folder/{cell}.spice"
 [[bench]]
 name = "tgate"
-deck = "$folder/tgate_ron.sp"
+deck = "benches/tgate_ron.sp"
 TOML
-# The bench without its second gate, which this one-cell run does not build
-awk '/^\* DAC GATE OF THE MODULATOR/ { skip = 1 } skip && /^$/ { skip = 0; next } !skip && !/dac_/' benches/tgate_ron.sp > "$folder/tgate_ron.sp"
 times=()
 for run in 1 2 3 4 5; do
     begin=$(date +%s.%N)
-    "$python" -c "from borlap.primitives.tgate import tgate; tgate(out='$folder')"
-    signoff run "$folder/prims.toml" --only drc,lvs,pex,spec > "$folder/run$run.txt" 2>&1 || true
-    grep -q "^PASS  drc" "$folder/run$run.txt" && grep -q "^PASS  lvs" "$folder/run$run.txt" && grep -q "fail tgate_ron: 2817" "$folder/run$run.txt" \
+    "$python" -c "from borlap.primitives.tgate import tgate; tgate(wp=3.0, out='$folder')"
+    signoff run "$folder/prims.toml" --only drc,lvs,pex,spec -v > "$folder/run$run.txt" 2>&1 || true
+    grep -q "^PASS  drc" "$folder/run$run.txt" && grep -q "^PASS  lvs" "$folder/run$run.txt" && grep -q "pass tgate_ron" "$folder/run$run.txt" \
         || { echo "run $run did not pass drc and lvs and measure tgate_ron; see $folder/run$run.txt" >&2; exit 1; }
     times+=("$(awk -v end="$(date +%s.%N)" -v begin="$begin" 'BEGIN { print end - begin }')")
 done

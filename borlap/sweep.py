@@ -12,8 +12,8 @@ from .primitives.tgate import tgate
 TGATE = [
     (0.42, 0.42, 0.15, 1),
     (0.5, 1.0, 0.15, 1),
-    (1.0, 2.0, 0.15, 1),  # the DAC gate of tgate_ron
-    (1.0, 3.0, 0.15, 1),  # the least pfet that meets tgate_ron's limit at ss
+    (1.0, 2.0, 0.15, 1),  # the DAC gate first planned, over the tgate_ron limit at ss
+    (1.0, 3.0, 0.15, 1),  # the DAC gate, measured by tgate_ron
     (1.0, 2.0, 0.3, 1),
     (1.0, 1.0, 0.5, 1),
     (2.0, 4.0, 0.15, 1),  # the mid-rail gate measured in the plan

@@ -1,20 +1,23 @@
 Design review
 =============
 
-The plan for sdm2 went through one review before any design work began. That review worked from the requirements and the plan alone, by reading, hand calculation and short numpy runs of the ideal loop, and no circuit was simulated. Its fifteen findings, with overlaps merged, are the twelve entries DR1 to DR12 below, and each fix is now part of the plan. A second review of the plan (issue 7) raised four more cases, which follow in their own table. For every entry we give the test or run that will cover it and the part of the work that brings that test.
+The plan for sdm2 went through one review before any design work began. That review worked from the requirements and the plan alone, by reading, hand calculation and short numpy runs of the ideal loop, and no circuit was simulated. Its fifteen findings, with overlaps merged, are the twelve entries DR1 to DR12 below, and each fix is now part of the plan. A second review came after the first primitives were signed off and gave DR13 to DR20. For every entry we give the test or run that covers it and the part of the work that brings that test.
 
 Parts of the work
 -----------------
 
 The tables name the parts of the work as follows, in the order they are done:
 
-- issue 2: device generators, transmission gate, guard rings, deep n-well test cell and sign-off of the primitive sweeps (under way)
+- issue 2: device generators, transmission gate, guard rings, deep n-well test cell and sign-off of the primitive sweeps (landed)
 - issue 3: common-centroid pair, cascode mirror and unit-capacitor array, with the reference rows pair_offset, mirror_ratio and cap_ratio
-- issue 4: behavioural model, spectrum analysis, coefficient study, psrr estimator and kT/C sizing
+- issue 4: behavioural model with kT/C noise and the swing clip, spectrum analysis, psrr estimator and coefficient study
 - issue 5: OTA schematic and layout with the rows ota_gain, ota_ugbw and ota_pm, the halved-Miller fault and the timing of an integrator slice
-- switch part: integrators with their switches, clock generator and comparator
+- issue 9: tgate_ron on the modulator's DAC gate, and the rows DR13 to DR20 of this review
+- issue 10: bootstrapped sampling switch on its deep n-well island, the Cd2 plate short and the Cs2 return to VCMO, with the switch bench
+- issue 11: clock generator, comparator, DAC gating and DOUT timing
+- integrator part: the two integrators with their switches and switched-capacitor CMFB, and the integrator bench
 - sdm2 part: sdm2 layout with the isolation check, the sndr, psrr, power and idle benches and the measured CI time table
-- noise part: kT/C noise, the 30-sample PSRR and the crossings
+- noise part: kT/C and OTA noise sources, the 30-sample PSRR and the crossings
 - aggressor part: aggressor bench
 - comparison part: model and Verilog-A comparisons
 - datasheet part: LEF, symbol and datasheet
@@ -35,20 +38,20 @@ Findings of the first review
    * - DR1
      - serious
      - At ss, -40 C and 1.62 V a transmission gate at mid-rail measured 92 kohm. Cs1 (0.35 pF) then settles with a 32 ns time constant in a 44 ns phase and keeps memory of the previous DAC bit.
-     - Bootstrapped nfet switches for input and v1 sampling. Transmission gates are used only within about 0.4 V of a rail. The CMFB capacitor gates keep RC below T/20 at that crossing. The Cd2 reset to VSSA in this fix is replaced by case 2 of the second review.
-     - Switch settling bench at ss, -40 C, 1.62 V (switch part). The tgate_ron row of issue 2 measures only the DAC gate near the rails.
+     - Bootstrapped nfet switches for input and v1 sampling. Transmission gates are used only within about 0.4 V of a rail. The CMFB capacitor gates keep RC below T/20 at that crossing. The Cd2 reset to VSSA in this fix is replaced by the plate short of DR15.
+     - Switch bench on the extracted bootstrapped switch, run once at ss, -40 C, 1.62 V (issue 10). The tgate_ron row measures only the DAC gate near the rails.
      - open
    * - DR2
      - serious
      - A PMOS pair at VCMI = 0.45 V leaves the tail no headroom at ss, -40 C, 1.62 V, and at the locked ss corner the tail keeps 0.17 V, less than a cascode mirror needs. A PMOS comparator input at VDDA/2 is worse.
      - VCMI about 0.25 V, set by a replica bias from ss, -40 C, 1.62 V with a simple tail. NMOS-input regenerative comparator.
-     - OTA operating-point rows at every corner (issue 5) and at the crossings (noise part). The comparator comes with the switch part.
+     - OTA operating-point rows at every corner (issue 5) and at the crossings (noise part). The comparator comes with issue 11.
      - open
    * - DR3
      - serious
      - With the SC CMFB inside ota, .op leaves the output common mode at a leakage-set point (250 mV off for a 10% current imbalance), so gain, UGBW and PM are read where the modulator never operates.
      - The SC CMFB moves into the integrator and drives a CMFB pin of ota. The ota bench closes the common-mode loop with its continuous equivalent (each switched capacitor as 1/(fs C)) and large resistors across Ci1.
-     - ota bench with the continuous CMFB and the cmfb_pm_deg figure (issue 5). Common-mode step on the real CMFB in the integrator bench (switch part).
+     - ota bench with the continuous CMFB and the cmfb_pm_deg figure (issue 5). Common-mode step on the real CMFB in the integrator bench (integrator part).
      - open
    * - DR4
      - serious
@@ -84,7 +87,7 @@ Findings of the first review
      - serious
      - About 250 transistors at about 0.2 s per period put CI at about 280 CPU minutes, which is about 140 minutes on two cores. That is over the 60-minute budget and CI's hard limit.
      - The cost per period is measured on an integrator slice and on sdm2. sdm2 stays at or below 200 transistors, and the psrr bench carries no trnoise. The open-unit fault moves to a typical corner if needed. CI prints its total and the two-core projection.
-     - Integrator slice timing (issue 5). Transistor count, measured CI time table and printed total (sdm2 part).
+     - Integrator slice timing (issue 5). Transistor budgets of the switches (issue 10) and of the clock generator and comparator (issue 11). Transistor count, measured CI time table and printed total (sdm2 part).
      - open
    * - DR10
      - moderate
@@ -107,53 +110,109 @@ Findings of the first review
 
 Issue 2 closes none of these entries. It does contain the deep n-well test cell, an nfet_01v8 in the isolated p-well with a p-tap ring to VSSA inside, an n-well ring to VDDA and a p-tap ring to VSUB outside. The cell passes Magic extraction and LVS with VSSA and VSUB as separate nets. That result bears on the isolation scheme of the plan, which had left Magic's handling of the isolated p-well open, and not on any DR entry.
 
-Cases of the second review
---------------------------
 
-The four cases of issue 7 all hold for the plan as written. None of the parts they concern is built yet, so each case is pending under its own key until its part lands, and that part's design must follow the rule given here.
+Findings of the second review
+-----------------------------
+
+DR13 came from the tgate bench of issue 2. DR14 to DR17 were found by reading the plan and the specification (issue 7) and checked by hand before the plan was changed. DR18 to DR20 came from one more reading of the changed plan, by hand calculation and short numpy runs of the ideal loop. Apart from the tgate bench of DR13, no circuit was simulated for these entries.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 24 14 27 12 18
+   :widths: 5 8 27 27 23 10
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - DR13
+     - serious
+     - The DAC gate first planned (wn 1 um, wp 2 um, l 0.15 um) read 2083 ohm at tt and 2817 ohm at ss 0.2 V below VDDA, where only its pfet conducts, against the 2000 ohm limit of tgate_ron. Two fingers and the DAC's own bias did not bring it under.
+     - The DAC gate is wn 1 um, wp 3 um, l 0.15 um, and the locked row tgate_ron names it with its limit unchanged. The wp 2 um gate stays in the sweep as a drawn cell.
+     - tgate_ron on the extracted wp 3 um gate at tt, ss and ff in signoff/prims.toml (issue 9).
+     - closed: 1376, 1859 and 1050 ohm at tt, ss and ff in ``signoff run signoff/prims.toml``
+   * - DR14
+     - serious
+     - A bootstrapped switch passing 0.9 V at 1.8 V needs 2.7 V on its gate, carried by a pfet whose body must follow the boosted node. In an n-well joined to the deep n-well at VDDA, that pfet's source junction is forward biased by about 0.9 V. It clamps the gate near 2.5 V and injects into the parasitic pnp every period, which the MOS model does not show.
+     - Each boosted pfet sits in an n-well over a small deep n-well of its own, tied to its boosted node, with its own n-well ring and p-tap ring, at least 6.3 um (dnwell.3) from every other deep n-well.
+     - Island primitive in the sweep, switch bench with the island and the gate-oxide stress rows (issue 10). Isolation check over every deep n-well and ring, rows rings_closed and dnw_encloses (sdm2 part).
+     - open, pending (mod:review:case1_bootstrap_well)
+   * - DR15
+     - serious
+     - Resetting the left plates of Cd2 to VSSA in phi1 steps their common mode by VDDA/2 each period. The second OTA's virtual grounds then settle at VCMI + Cd2/(Cs2 + Cd2) x VDDA/2, which is 0.25 + (0.1/0.3) x 0.81 = 0.52 V at 1.62 V. At ss and -40 C the input pair needs 1.08 V, which leaves the tail about 0.02 V. Only that crossing shows it.
+     - The two left plates of Cd2 are shorted to each other in phi1, and the left plates of Cs2 return to VCMO in phi2 (DR18), both through transmission gates, so no left plate changes its common mode between the phases and no bootstrapped VCMO switch is needed.
+     - Plate-short and VCMO gates sized for RC below T/10 at ss, -40 C, 1.62 V (issue 10). The integrator bench prints the second OTA's input common mode at every corner (integrator part) and at the crossings (noise part).
+     - open, pending (mod:review:case2_cd2_common_mode)
+   * - DR16
+     - serious
+     - A transient has no device noise unless sources are added, and the sndr bench carried only kT/C sources. With 49 uV of OTA flicker noise instead of 14 uV, the true SNDR at -6 dBFS is about 79.5 dB while the bench reads about 83 dB and passes the 80 dB stretch row.
+     - The ota bench runs .noise on the extracted OTA at each corner and prints its thermal density, flicker coefficient and in-band noise. The sndr bench adds that noise as a trnoise source at the first OTA's input.
+     - .noise in the ota bench (issue 5). OTA trnoise source in the sndr bench (sdm2 part, noise part).
+     - open, pending (mod:review:case3_ota_noise)
+   * - DR17
+     - moderate
+     - DOUT timing was given against phi1, which the user cannot see. Comparator delay depends on v2 (up to 20 ns), so a user capturing on the wrong edge takes a mix of new and old bits, which ruins the noise shaping, while every row still passes because the benches read DOUT at a time of their own.
+     - phi1 follows CLK high, and DOUT is captured on the falling edge of CLK. Every bench reads DOUT at that edge.
+     - DOUT setup and hold against the falling edge of CLK into 100 fF at every corner, in the clock generator bench (issue 11). Benches reading DOUT at that edge (sdm2 part).
+     - open, pending (mod:review:case4_dout_timing)
+   * - DR18
+     - moderate
+     - With Cd2 and Cs2 both on floating plate shorts, neither carries common-mode charge. The second OTA's input common mode is then restored only through the 3 to 15 fF on each shorted node, with a time constant of 21 to 78 periods, and is still 48 to 165 mV high when the 4,096-sample record starts after a start-up.
+     - The left plates of Cs2 return to VCMO in phi2. The common mode of v1 is VCMO, so this brings no step, and Cs2 pins the inputs to VCMI with a time constant of about 2.5 periods. The Cd2 short stays.
+     - Integrator bench: recovery of the second OTA's input common mode to within 10 mV of VCMI inside the 100 warm-up periods, from a start with the CMFB control at a rail (integrator part).
+     - open, pending (mod:review:case2_cd2_common_mode)
+   * - DR19
+     - moderate
+     - The sndr bench now carries the OTA's noise and the model only kT/C. With 49 uV of flicker noise the bench reads about 79.5 dB and the model 83.1 dB, so an exact model fails the 3 dB comparison.
+     - The model reads the OTA's thermal density and flicker coefficient at each corner from the ota bench and adds the same input-referred noise.
+     - Noise inputs of the model (issue 4, with the ota bench figures of issue 5). Model comparison (comparison part).
+     - open, pending (borlap:model)
+   * - DR20
+     - moderate
+     - The OTA's white noise is sampled over the closed-loop noise bandwidth of about 72 MHz, and a trnoise step of T/4 carries about 20 MHz. Sized from the density, the bench reads the white part 3.6 to 7 times low in power, and a design with twice the planned thermal density reads about 1.4 dB better than it is.
+     - The OTA's white part is sized like the kT/C sources, by matching the variance at the sampling instants in a transient of the static case at the sndr bench's noise step.
+     - Sizing runs of the noise sources (noise part).
+     - open, pending (mod:review:case3_ota_noise)
+
+Cases of the second review
+--------------------------
+
+Issue 7 raised four cases, each of which held for the plan as then written. They are now entries of the table above, and their pending keys stay as issue 7 named them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 20 30
 
    * - Case
-     - Failing case
-     - Holds for the plan
-     - Rule for the part
-     - Part
-     - Status
+     - Finding
+     - Entry
+     - Pending key
    * - 1
-     - A bootstrapped switch passing 0.9 V at 1.8 V needs 2.7 V on its gate, carried by a pfet whose n-well must follow the boosted node. Tied to VDDA instead, the pfet's p+ to n-well junction is forward biased by about 0.9 V. It clamps the gate near 2.5 V and injects current through the parasitic pnp every period, which the MOS model does not show.
-     - Yes. The isolation scheme joins every n-well to the one deep n-well at VDDA.
-     - Each boosted pfet sits in its own n-well, inside its own deep n-well and ring, tied to its boosted node and spaced from the main deep n-well. The isolation check must cover every deep n-well and ring (rows rings_closed and dnw_encloses).
-     - switch part, sdm2 part
-     - not built yet, pending (mod:review:case1_bootstrap_well)
+     - The boosted pfet of a bootstrapped switch cannot sit in an n-well at VDDA.
+     - DR14
+     - mod:review:case1_bootstrap_well
    * - 2
-     - Resetting Cd2's left plates to VSSA in phi1 gives a mean common-mode step of VDDA/2 each phi2. The second OTA's virtual grounds then settle at VCMI + Cd2/(Cs2 + Cd2) x VDDA/2, which is 0.25 + (0.1/0.3) x 0.81 = 0.52 V at 1.62 V. At ss and -40 C the input pair needs 1.08 V, leaving about 0.02 V for the tail.
-     - Yes. The plan resets Cd2 to VSSA (from the DR1 fix) and does not state Cs2's phi2 connection. The locked corners have more headroom, so only the ss, -40 C, 1.62 V crossing shows it.
-     - Cd2's left plates are reset to VCMO in phi1 and Cs2's left plates return to VCMO in phi2, both through bootstrapped switches. An equivalent scheme is acceptable if it keeps the second OTA's virtual-ground common mode within the input pair's headroom at ss, -40 C, 1.62 V. The integrator bench reports the second OTA's input common mode.
-     - switch part, noise part (crossing)
-     - not built yet, pending (mod:review:case2_cd2_common_mode)
+     - Resetting Cd2 to VSSA lifts the second OTA's input common mode to about 0.52 V at 1.62 V.
+     - DR15, with DR18
+     - mod:review:case2_cd2_common_mode
    * - 3
-     - A transient has no device noise unless sources are added, and the sndr bench carries only kT/C sources, so the 19 uV OTA estimate is never checked again. If flicker ends up at 49 uV instead of 14 uV, the true SNDR at -6 dBFS is about 79.5 dB while the bench reads about 83 dB. With 130 uV of OTA noise the true figure is 73 dB against the 74 dB binding row.
-     - Yes.
-     - .noise is run on the extracted OTA at each corner, and its flicker and thermal noise are added to the sndr bench as trnoise sources at the first OTA's input. The ota bench reports input-referred noise in band.
-     - issue 5, noise part
-     - not built yet, pending (mod:review:case3_ota_noise)
+     - No bench includes OTA noise.
+     - DR16, with DR20
+     - mod:review:case3_ota_noise
    * - 4
-     - DOUT timing is given against phi1, which the user cannot see, and the plan does not say whether phi1 follows CLK high or low. A user capturing on the wrong edge with a few ns of clock-tree delay catches DOUT while it changes. Because comparator delay depends on v2 (up to 20 ns), the captured bits are a mix of new and old, which ruins the noise shaping. Every row still passes, because the benches read DOUT at a time of their own choosing.
-     - Yes.
-     - phi1 follows CLK high and users capture DOUT on the falling edge of CLK. Setup and hold against that edge, over corners at a stated load, go in the datasheet. The benches sample DOUT at that edge.
-     - switch part, sdm2 part, datasheet part
-     - not built yet, pending (mod:review:case4_dout_timing)
+     - DOUT timing is stated against an internal phase.
+     - DR17
+     - mod:review:case4_dout_timing
 
-Every open row in both tables is carried in signoff/pending, the project's pending list, until the part that covers it lands. The four cases are carried there under the keys named in their rows.
+The rule first written for case 2 reset Cd2 to VCMO and returned Cs2 to VCMO through bootstrapped switches. DR15 and DR18 replace it with the Cd2 plate short and the Cs2 return to VCMO, both through transmission gates, because these switches carry only charge that enters after the first integrator.
+
+Every open row in both tables is carried in signoff/pending, the project's pending list, until the part that covers it lands.
 
 Notes on the plan
 -----------------
 
 These came up while the tables were written. They change no limit.
 
-- The supply-rejection budget gives 20 log(2/eps) as about 51 dB at a 3-sigma eps of 0.9%. The expression gives 47 dB there, and 51 dB would need eps of about 0.56%. The conclusion of DR5 only gets stronger, and the psrr bench is driven from VCM as planned.
+- The supply-rejection budget first gave 20 log(2/eps) as about 51 dB at a 3-sigma eps of 0.9%. The expression gives 47 dB there, and 51 dB would need eps of about 0.56%. The plan now gives 47 dB. The conclusion of DR5 only gets stronger, and the psrr bench is driven from VCM as planned.
 - The locked limits hold no row for the psrr floor of DR4 or for the CMFB phase margin of DR3. They will be rows of the project's own modulator configuration.
-- The DAC gate named by the primitive row tgate_ron (wn 1 um, wp 2 um, l 0.15 um) does not meet its 2000 ohm limit 0.2 V below VDDA, where only its pfet conducts: 2083 ohm at tt and 2817 ohm at ss in the tgate bench. A gate with wp 3 um meets it at all three corners. The row stays open, and the modulator's DAC will use the larger gate. The details are in the tgate on-resistance note.

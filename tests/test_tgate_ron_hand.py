@@ -12,7 +12,7 @@ BENCH = Path(__file__).resolve().parents[1] / "benches" / "tgate_ron.sp"
 FACTOR = 1.5
 VDD = 1.8
 VGS = VDD - 0.2  # both terminals sit 0.2 V from the rail
-DAC_GATE = {"nfet": 1.0, "pfet": 2.0}  # widths in um, l = 0.15 um
+DAC_GATE = {"nfet": 1.0, "pfet": 3.0}  # widths in um, l = 0.15 um
 LENGTH = 0.15
 CARRIES = {"ron_low_ohm": "nfet", "ron_high_ohm": "pfet"}
 
@@ -24,7 +24,7 @@ def within(measured, estimated):
 @pytest.fixture(scope="module")
 def measured(tmp_path_factory):
     folder = tmp_path_factory.mktemp("tgate_ron")
-    cells = [tgate(out=folder), tgate(wp=3.0, out=folder)]
+    cells = [tgate(wp=DAC_GATE["pfet"], out=folder)]
     output = run_ngspice(folder, bench_deck(BENCH, [f"{cell.name}.spice" for cell in cells], VDD)).stdout
     values = {}
     for name in CARRIES:

@@ -45,8 +45,8 @@ A guard ring alone holds no device, and signoff's lvs refuses such a cell in an 
 
 ## Sign-off
 
-`signoff/prims.toml` lists the 49 cells of the sweep table in `borlap/sweep.py` (15 transmission gates, 13 rings of each kind, 4 deep n-well cells, 4 MiM units), the tgate bench, the project's own row dac_tgate_ron and two faults (a cut n-to-p spacing in `tgate`, caught by drc, and the deep n-well dropped from `isolated_nfet`, caught by lvs). The limits and corners are the locked copies in `signoff/*.limits.toml`.
+`signoff/prims.toml` lists the 49 cells of the sweep table in `borlap/sweep.py` (15 transmission gates, 13 rings of each kind, 4 deep n-well cells, 4 MiM units), the tgate bench and two faults (a cut n-to-p spacing in `tgate`, caught by drc, and the deep n-well dropped from `isolated_nfet`, caught by lvs). The limits and corners are the locked copies in `signoff/*.limits.toml`.
 
-The last run ends in `SIGNOFF OPEN`. drc, lvs and pex pass on all 49 cells. The open rows are the pair, mirror and capacitor reference rows, which come with the next part, and `tgate_ron`: the DAC gate named by that row (wn 1 um, wp 2 um, l 0.15 um) reads 2083 ohm at tt and 2817 ohm at ss 0.2 V below VDDA, where its pfet carries the current, against a limit of 2000 ohm. A gate with wp 3 um meets the same limit at every corner (1859 ohm at ss), and the row dac_tgate_ron holds it there. `doc/tgate_ron.md` gives the attempts and the hand calculation.
+`signoff run signoff/prims.toml` ends in `SIGNOFF OPEN`. drc, lvs and pex pass on all 49 cells, both faults are caught, and `tgate_ron` passes. That row holds the modulator's DAC gate (wn 1 um, wp 3 um, l 0.15 um) to 2000 ohm 0.2 V from either rail, and the gate reads 1376, 1859 and 1050 ohm at tt, ss and ff, each time at the high end, where its pfet carries the current. The open rows are the pair, mirror and capacitor reference rows, which come with the next part. The gate first planned for the DAC, with wp 2 um, stays in the sweep. It reads 2817 ohm at ss, over the limit, and `doc/tgate_ron.md` keeps its attempts beside the hand calculation.
 
-Time to generate the DAC tgate and sign it off as one whole process (drc, lvs, pex and the tgate bench at three corners): median of five runs 4.0 s (3.5 to 4.3 s), with `benches/time_tgate.sh` on an 8-core machine.
+Time to generate the DAC tgate (wp 3 um) and sign it off as one whole process (drc, lvs, pex and tgate_ron at three corners): median of five runs 3.7 s (3.4 to 4.0 s), with `benches/time_tgate.sh` on an 8-core machine.
