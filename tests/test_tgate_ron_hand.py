@@ -24,8 +24,8 @@ def within(measured, estimated):
 @pytest.fixture(scope="module")
 def measured(tmp_path_factory):
     folder = tmp_path_factory.mktemp("tgate_ron")
-    cells = [tgate(wp=DAC_GATE["pfet"], out=folder)]
-    output = run_ngspice(folder, bench_deck(BENCH, [f"{cell.name}.spice" for cell in cells], VDD)).stdout
+    cell = tgate(wp=DAC_GATE["pfet"], out=folder)
+    output = run_ngspice(folder, bench_deck(BENCH, [f"{cell.name}.spice"], VDD)).stdout
     values = {}
     for name in CARRIES:
         match = re.search(rf"^{name} = (\S+)\s*$", output, re.MULTILINE)
