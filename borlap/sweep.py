@@ -3,6 +3,9 @@
 import argparse
 import sys
 
+from .primitives.cap_array import cap_array
+from .primitives.cascode_mirror import cascode_mirror
+from .primitives.diff_pair import diff_pair
 from .primitives.guarded import guarded
 from .primitives.isolated_nfet import isolated_nfet
 from .primitives.mim_unit import mim_unit
@@ -53,6 +56,60 @@ ISOLATED = [
     (5.0, 0.15, 4),
 ]
 
+# DIFFERENTIAL PAIRS: kind, w (per finger), l, fingers per device, pattern, dummies at each row end
+PAIRS = [
+    ("pfet", 0.93, 0.15, 4, "ABBA", 1),  # the least w that holds the three drain and tail straps
+    ("nfet", 0.93, 0.15, 8, "ABBA/BAAB", 1),
+    ("pfet", 2.0, 0.15, 4, "ABBA", 1),
+    ("nfet", 1.0, 0.15, 8, "ABBA", 2),
+    ("pfet", 3.0, 0.5, 8, "ABBA", 1),
+    ("pfet", 3.0, 0.5, 16, "ABBA/BAAB", 2),
+    ("nfet", 2.0, 0.5, 8, "ABBA/BAAB", 1),
+    ("pfet", 6.25, 1.0, 8, "ABBA/BAAB", 1),  # the 50 um2 pair first planned, 2% inside pair_offset by hand
+    ("pfet", 8.75, 1.0, 8, "ABBA/BAAB", 1),  # the OTA's input pair (70 um2), measured by pair_offset
+    ("pfet", 5.0, 1.0, 8, "ABBA", 1),
+    ("nfet", 4.0, 1.0, 16, "ABBA/BAAB", 1),
+    ("pfet", 10.0, 2.0, 8, "ABBA/BAAB", 2),
+    ("nfet", 5.0, 0.3, 12, "ABBA", 3),
+    ("pfet", 4.0, 4.0, 4, "ABBA", 1),
+    ("nfet", 1.5, 0.15, 24, "ABBA/BAAB", 1),
+]
+
+# CASCODE MIRRORS: kind, w, l of the mirror fingers, wc, lc of the cascode fingers, ratio
+MIRRORS = [
+    ("nfet", 0.42, 0.15, 0.42, 0.15, 1),
+    ("nfet", 4.0, 1.0, 2.0, 0.5, 4),
+    ("nfet", 8.0, 2.0, 8.0, 0.5, 4),  # the bias mirror measured by mirror_ratio
+    ("pfet", 4.0, 1.0, 2.0, 0.5, 4),
+    ("nfet", 2.0, 2.0, 1.0, 0.15, 3),
+    ("nfet", 1.0, 0.5, 1.0, 0.5, 2),
+    ("pfet", 1.0, 0.5, 1.0, 0.5, 1),
+    ("nfet", 2.0, 1.0, 2.0, 1.0, 8),
+    ("pfet", 2.0, 2.0, 2.0, 0.5, 2),
+    ("nfet", 5.0, 4.0, 5.0, 1.0, 1),
+    ("pfet", 3.0, 1.0, 1.5, 0.3, 6),
+    ("nfet", 1.0, 8.0, 1.0, 1.0, 2),
+    ("pfet", 8.0, 0.5, 4.0, 0.15, 4),
+    ("nfet", 0.84, 0.15, 0.84, 0.15, 10),
+]
+
+# CAPACITOR ARRAYS: w, l of the unit plate (um), ratios, dummy rings
+CAPS = [
+    (13.065, 13.065, (1, 4), 1),  # 0.35 pF units, measured by cap_ratio
+    (13.065, 13.065, (1, 4), 2),
+    (6.91, 6.91, (2, 1, 4), 1),  # 0.1 pF units
+    (1.0, 1.0, (1, 4), 1),  # the least plate, capm.1
+    (2.0, 2.0, (1, 1), 1),
+    (2.0, 5.0, (1, 2), 1),
+    (5.0, 5.0, (1, 2, 4), 1),
+    (5.0, 2.0, (1, 8), 1),
+    (3.0, 3.0, (1, 2), 2),
+    (4.0, 4.0, (2, 1, 4), 2),
+    (10.0, 10.0, (1, 1), 2),
+    (2.0, 2.0, (2, 2), 1),
+    (3.0, 3.0, (4, 4), 1),
+]
+
 # MIM UNITS: w, l of the plate (um)
 MIM = [
     (1.0, 1.0),
@@ -64,15 +121,19 @@ MIM = [
 
 def calls():
     """(generator, keyword arguments) for every cell of the sweep, in a fixed order."""
-    for wn, wp, l, fingers in TGATE:
-        yield tgate, {"wn": wn, "wp": wp, "l": l, "fingers": fingers}
-    for kind in ("nfet", "pfet"):
-        for inner_w, inner_h, ring_w, rows in RINGS:
-            yield guarded, {"kind": kind, "inner_w": inner_w, "inner_h": inner_h, "ring_w": ring_w, "rows": rows}
-    for w, l, fingers in ISOLATED:
-        yield isolated_nfet, {"w": w, "l": l, "fingers": fingers}
-    for w, l in MIM:
-        yield mim_unit, {"w": w, "l": l}
+    rings = [("nfet", *values) for values in RINGS] + [("pfet", *values) for values in RINGS]
+    tables = [
+        (tgate, ("wn", "wp", "l", "fingers"), TGATE),
+        (guarded, ("kind", "inner_w", "inner_h", "ring_w", "rows"), rings),
+        (isolated_nfet, ("w", "l", "fingers"), ISOLATED),
+        (mim_unit, ("w", "l"), MIM),
+        (diff_pair, ("kind", "w", "l", "fingers", "pattern", "dummies"), PAIRS),
+        (cascode_mirror, ("kind", "w", "l", "wc", "lc", "ratio"), MIRRORS),
+        (cap_array, ("w", "l", "ratios", "rings"), CAPS),
+    ]
+    for generator, keys, table in tables:
+        for values in table:
+            yield generator, dict(zip(keys, values))
 
 
 def build(out):

@@ -9,10 +9,10 @@ Parts of the work
 The tables name the parts of the work as follows, in the order they are done:
 
 - issue 2: device generators, transmission gate, guard rings, deep n-well test cell and sign-off of the primitive sweeps (landed)
-- issue 3: common-centroid pair, cascode mirror and unit-capacitor array, with the reference rows pair_offset, mirror_ratio and cap_ratio
+- issue 3: common-centroid pair, cascode mirror and unit-capacitor array, with the reference rows pair_offset, mirror_ratio and cap_ratio (landed)
 - issue 4: behavioural model with kT/C noise and the swing clip, spectrum analysis, psrr estimator and coefficient study
 - issue 5: OTA schematic and layout with the rows ota_gain, ota_ugbw and ota_pm, the halved-Miller fault and the timing of an integrator slice
-- issue 9: tgate_ron on the modulator's DAC gate, and the rows DR13 to DR20 of this review
+- issue 9: tgate_ron on the modulator's DAC gate, and the rows DR13 to DR20 of this review (landed)
 - issue 10: bootstrapped sampling switch on its deep n-well island, the Cd2 plate short and the Cs2 return to VCMO, with the switch bench
 - issue 11: clock generator, comparator, DAC gating and DOUT timing
 - integrator part: the two integrators with their switches and switched-capacitor CMFB, and the integrator bench
@@ -216,3 +216,5 @@ These came up while the tables were written. They change no limit.
 
 - The supply-rejection budget first gave 20 log(2/eps) as about 51 dB at a 3-sigma eps of 0.9%. The expression gives 47 dB there, and 51 dB would need eps of about 0.56%. The plan now gives 47 dB. The conclusion of DR5 only gets stronger, and the psrr bench is driven from VCM as planned.
 - The locked limits hold no row for the psrr floor of DR4 or for the CMFB phase margin of DR3. They will be rows of the project's own modulator configuration.
+- The input pair of about 50 um2 per device reads 1.219 mV on its extracted cell with signoff's 30 seeds, over the 1.2 mV of pair_offset. By hand it is 1.171 mV, and a sigma from 30 samples scatters by about 13%. The OTA's pair is therefore 70 um2 per device (w 8.75 um, 8 fingers, l 1 um), which reads 1.139 mV (issue 3, note Input pair offset). Its gate capacitance of about 290 fF per device, against 214 fF, lowers the first integrator's feedback factor from about 0.72 to 0.69 and lengthens the closed-loop time constant by about 4%. The OTA issue settles with that pair.
+- The 1:4 capacitor array of 0.35 pF units with one dummy ring takes 0.0107 mm2, because every unit sits in its own shield cage. The plan gives about 0.011 mm2 for all the arrays, so the area budget is read again when the integrators are laid out (integrator part).

@@ -2,6 +2,9 @@ import math
 
 import pytest
 
+from borlap.primitives.cap_array import cap_array
+from borlap.primitives.cascode_mirror import cascode_mirror
+from borlap.primitives.diff_pair import diff_pair
 from borlap.primitives.guarded import guarded
 from borlap.primitives.isolated_nfet import isolated_nfet
 from borlap.primitives.mim_unit import mim_unit
@@ -33,6 +36,32 @@ CASES = [
     ("isolated nfet l", isolated_nfet, {"l": 0.145}, ["poly.1a", "0.145"], {"l": 0.15}),
     ("mim w", mim_unit, {"w": 0.995}, ["capm.1", "0.995"], {"w": 1.0}),
     ("mim l", mim_unit, {"l": 0.995}, ["capm.1", "0.995"], {"l": 1.0}),
+    ("pair odd fingers", diff_pair, {"fingers": 3, "pattern": "ABBA"}, ["fingers = 3", "even"], {"fingers": 4, "pattern": "ABBA"}),
+    ("pair fingers in two rows", diff_pair, {"fingers": 12}, ["fingers = 12", "multiple of 8"], {"fingers": 16}),
+    ("pair w for the straps", diff_pair, {"w": 0.925}, ["0.925", "m2.2"], {"w": 0.93}),
+    ("pair l", diff_pair, {"l": 0.145}, ["poly.1a", "0.145"], {"l": 0.15}),
+    ("pair dummies", diff_pair, {"dummies": 0}, ["dummies = 0"], {"dummies": 1}),
+    ("pair latch-up", diff_pair, {"kind": "nfet", "w": 28.28, "fingers": 48, "pattern": "ABBA"}, ["LU.2", "28.28"],
+     {"kind": "nfet", "w": 28.275, "fingers": 48, "pattern": "ABBA"}),
+    ("mirror ratio", cascode_mirror, {"ratio": 0}, ["ratio = 0"], {"ratio": 1}),
+    ("mirror w", cascode_mirror, {"w": 0.415}, ["difftap.2", "0.415"], {"w": 0.42}),
+    ("mirror l", cascode_mirror, {"l": 0.145}, ["poly.1a", "0.145"], {"l": 0.15}),
+    ("mirror wc", cascode_mirror, {"wc": 0.415}, ["difftap.2", "0.415"], {"wc": 0.42}),
+    ("mirror lc", cascode_mirror, {"lc": 0.145}, ["poly.1a", "0.145"], {"lc": 0.15}),
+    ("mirror latch-up", cascode_mirror, {"w": 13.815, "wc": 13.815, "ratio": 16}, ["LU.2", "13.815"], {"w": 13.81, "wc": 13.81, "ratio": 16}),
+    ("cap array ratio zero", cap_array, {"ratios": [1, 0]}, ["ratios[1]", "0", "least of 1"], {"ratios": [1, 1]}),
+    ("cap array ratio negative", cap_array, {"ratios": [-1, 4]}, ["ratios[0]", "-1"], {"ratios": [1, 4]}),
+    ("cap array ratio fraction", cap_array, {"ratios": [2.5, 1]}, ["ratios[0]", "2.5", "whole number"], {"ratios": [2, 1]}),
+    ("cap array ratio text", cap_array, {"ratios": ["2", 1]}, ["ratios[0]", "'2'", "whole number"], {"ratios": [2, 1]}),
+    ("cap array ratio true", cap_array, {"ratios": [1, True]}, ["ratios[1]", "True", "whole number"], {"ratios": [1, 1]}),
+    ("cap array no ratios", cap_array, {"ratios": []}, ["ratios = []", "no group"], {"ratios": [1]}),
+    ("cap array ratios not a list", cap_array, {"ratios": "14"}, ["ratios", "'14'"], {"ratios": [1, 4]}),
+    ("cap array rings", cap_array, {"rings": 0}, ["rings = 0", "least of 1"], {"rings": 1}),
+    ("cap array rings fraction", cap_array, {"rings": 1.5}, ["rings", "1.5"], {"rings": 2}),
+    ("cap array rings true", cap_array, {"rings": True}, ["rings", "True"], {"rings": 1}),
+    ("cap array w", cap_array, {"w": 0.995, "l": 1.0}, ["capm.1", "0.995"], {"w": 1.0, "l": 1.0}),
+    ("cap array l", cap_array, {"w": 1.0, "l": 0.995}, ["capm.1", "0.995"], {"w": 1.0, "l": 1.0}),
+    ("cap array w off grid", cap_array, {"w": 2.001}, ["w", "grid"], {"w": 2.0}),
 ]
 
 NOT_NUMBERS = [
@@ -46,6 +75,12 @@ NOT_NUMBERS = [
     (nwell_ring, "rows", "1"),
     (isolated_nfet, "w", [1.0]),
     (mim_unit, "w", "10"),
+    (diff_pair, "pattern", "ABAB"),
+    (diff_pair, "fingers", 8.0),
+    (diff_pair, "w", "6.25"),
+    (cascode_mirror, "ratio", 2.5),
+    (cascode_mirror, "ratio", True),
+    (cascode_mirror, "lc", None),
 ]
 
 

@@ -1,12 +1,11 @@
 import re
-import shutil
 from pathlib import Path
 
 import pytest
 
 from borlap.analysis.switch_ron import ModelError, read_device, square_law_ron
 from borlap.primitives.tgate import tgate
-from ngspice_run import bench_deck, kit_library, run_ngspice
+from ngspice_run import bench_deck, copy_kit, kit_library, run_ngspice
 
 BENCH = Path(__file__).resolve().parents[1] / "benches" / "tgate_ron.sp"
 FACTOR = 1.5
@@ -67,17 +66,6 @@ def test_wrong_width_falls_outside(measured, name, factor):
 
 # MODEL READER
 
-def copy_kit(folder):
-    """The parts of the kit's combined library that the reader opens."""
-    source = kit_library().parent
-    target = folder / "sky130A" / "libs.tech" / "combined"
-    (target / "continuous").mkdir(parents=True)
-    shutil.copy(source / "sky130.lib.spice", target)
-    for name in ("models_global.spice", "models_fet.spice", "parameters_fet_tt.spice"):
-        shutil.copy(source / "continuous" / name, target / "continuous")
-    return target
-
-
 def test_unset_pdk_root_raises(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(ModelError, match="PDK_ROOT"):
@@ -91,7 +79,7 @@ def test_missing_library_raises(tmp_path, monkeypatch):
 
 
 def test_missing_model_file_raises(tmp_path, monkeypatch):
-    combined = copy_kit(tmp_path)
+    combined = copy_kit(tmp_path) / "libs.tech" / "combined"
     (combined / "continuous" / "models_fet.spice").unlink()
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(ModelError, match="models_fet.spice is missing"):
@@ -107,7 +95,7 @@ def test_missing_model_file_raises(tmp_path, monkeypatch):
     ],
 )
 def test_garbled_parameter_raises(tmp_path, monkeypatch, parameter, garbled):
-    models = copy_kit(tmp_path) / "continuous" / "models_fet.spice"
+    models = copy_kit(tmp_path) / "libs.tech" / "combined" / "continuous" / "models_fet.spice"
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     assert read_device("nfet", 1.0, LENGTH).card.name == "nshort_model.32"
 

@@ -7,6 +7,9 @@ import time
 import klayout.db as db
 import pytest
 
+from borlap.primitives.cap_array import cap_array
+from borlap.primitives.cascode_mirror import cascode_mirror
+from borlap.primitives.diff_pair import diff_pair
 from borlap.primitives.guarded import guarded
 from borlap.primitives.isolated_nfet import isolated_nfet
 from borlap.primitives.mim_unit import mim_unit
@@ -23,6 +26,12 @@ EXAMPLES = [
     (guarded, {"kind": "pfet", "inner_w": 2.0, "inner_h": 2.0}, "nwell_ring_w2p0_h2p0_r0p29_c1_filled_pfet"),
     (isolated_nfet, {"w": 2.0, "l": 0.5, "fingers": 2}, "isolated_nfet_w2p0_l0p5_f2"),
     (mim_unit, {"w": 5.0, "l": 2.0}, "mim_unit_w5p0_l2p0"),
+    (diff_pair, {"kind": "pfet", "w": 6.25, "l": 1.0, "fingers": 8, "pattern": "ABBA/BAAB"}, "diff_pair_pfet_w6p25_l1p0_f8_abba_baab"),
+    (diff_pair, {"kind": "nfet", "w": 1.0, "l": 0.15, "fingers": 8, "pattern": "ABBA", "dummies": 2}, "diff_pair_nfet_w1p0_l0p15_f8_abba_d2"),
+    (cascode_mirror, {"kind": "nfet", "w": 4.0, "l": 1.0, "wc": 2.0, "lc": 0.5, "ratio": 4}, "cascode_mirror_nfet_w4p0_l1p0_wc2p0_lc0p5_r4"),
+    (cascode_mirror, {"kind": "pfet", "ratio": 1}, "cascode_mirror_pfet_w4p0_l1p0_wc2p0_lc0p5_r1"),
+    (cap_array, {"w": 13.065, "l": 13.065, "ratios": [1, 4]}, "cap_array_w13p065_l13p065_r1x4"),
+    (cap_array, {"w": 4.0, "l": 4.0, "ratios": [2, 1, 4], "rings": 2}, "cap_array_w4p0_l4p0_r2x1x4_d2"),
 ]
 IDS = [name for _, _, name in EXAMPLES]
 

@@ -97,11 +97,11 @@ def mos(layout, kind, w, l, fingers=1, gate="top"):
 
     # ROUTE
     source, drain, bars = [], [], {}
-    for index, column in enumerate(columns):
-        (source if index % 2 == 0 else drain).append(_column(cell, column, draw))
+    for index, box in enumerate(columns):
+        (source if index % 2 == 0 else drain).append(column(cell, box, draw))
     bottom, top = -tech.nm("poly.8"), w_units + tech.nm("poly.8")
     for side in sides:
-        bars[side] = _gate_bar(cell, gates[0], gates[-1] + l_units, w_units, side, draw)
+        bars[side] = gate_bar(cell, gates[0], gates[-1] + l_units, w_units, side, draw)
         if side == "top":
             top = w_units + BAR_GAP + BAR_HEIGHT
         else:
@@ -112,9 +112,9 @@ def mos(layout, kind, w, l, fingers=1, gate="top"):
     return Mos(kind, w, l, fingers, cell, diff, source, drain, bars)
 
 
-def _column(cell, column, draw):
+def column(cell, box, draw=True):
     """Contacts, li and met1 on one source or drain column; returns the met1 box."""
-    contacts = geo.cut_array(cell, "licon", column, 0, tech.nm("licon.5c"), draw=draw)
+    contacts = geo.cut_array(cell, "licon", box, 0, tech.nm("licon.5c"), draw=draw)
     if contacts is None:
         raise ValueError("a source or drain column has no room for a contact")
     li = geo.grow(contacts, 0, tech.nm("li.5"))
@@ -126,8 +126,9 @@ def _column(cell, column, draw):
     return met1
 
 
-def _gate_bar(cell, left, right, w_units, side, draw):
-    """Poly bar joining the gates above or below the diffusion, contacted to li and met1; returns the met1 bar."""
+def gate_bar(cell, left, right, w_units, side, draw=True, toward=None):
+    """Poly bar joining the gates above or below the diffusion, contacted to li and met1; returns the met1 bar.
+    A met1 bar short of the least area grows at both ends, or only toward "left" or "right"."""
     least = tech.nm("licon.1") + 2 * tech.nm("licon.8")
     if right - left < least:
         extra = geo.snap_up((least - (right - left) + 1) // 2)
@@ -140,7 +141,14 @@ def _gate_bar(cell, left, right, w_units, side, draw):
     li = geo.grow(contacts, tech.nm("li.5"), 0)
     mcons = geo.cut_array(cell, "mcon", li, 0, 0, draw=draw)
     met1 = geo.grow(mcons, tech.nm("m1.5"), tech.nm("m1.4"))
-    met1 = geo.with_area(db.Box(min(met1.left, li.left), met1.bottom, max(met1.right, li.right), met1.top), tech.rule("m1.6"))
+    met1 = db.Box(min(met1.left, li.left), met1.bottom, max(met1.right, li.right), met1.top)
+    grown = geo.with_area(met1, tech.rule("m1.6"))
+    if toward == "left":
+        met1 = db.Box(met1.right - grown.width(), met1.bottom, met1.right, met1.top)
+    elif toward == "right":
+        met1 = db.Box(met1.left, met1.bottom, met1.left + grown.width(), met1.top)
+    else:
+        met1 = grown
     if draw:
         rect(cell, "poly", bar)
         rect(cell, "npc", geo.grow(contacts, tech.nm("licon.15")))

@@ -32,8 +32,9 @@ def wire(cell, metal, start, end, width=None):
     return rect(cell, metal, box)
 
 
-def via(cell, lower, upper, box):
-    """Cuts between two neighbouring metals filling box, with both metals grown to enclose them. Returns the cut box."""
+def via(cell, lower, upper, box, least_area=True):
+    """Cuts between two neighbouring metals filling box, with both metals grown to enclose them. Returns the cut box.
+    least_area=False leaves the pads at their enclosure, for a via that lands on a wire of its own metals."""
     cut = VIA_BETWEEN[(lower, upper)]
     _, _, _, below, below_one, above, above_one = tech.VIAS[cut]
     size = tech.nm(tech.CUTS[cut][1])
@@ -44,9 +45,17 @@ def via(cell, lower, upper, box):
         ring = tech.nm(all_round) if all_round else 0
         extra = tech.nm(one_way) if one_way else ring
         grown = geo.grow(cuts, extra, ring)
-        area = tech.rule(tech.METALS[metal][3])
-        rect(cell, metal, geo.with_area(grown, area))
+        if least_area:
+            grown = geo.with_area(grown, tech.rule(tech.METALS[metal][3]))
+        rect(cell, metal, grown)
     return cuts
+
+
+def via_at(cell, lower, upper, x, y, least_area=False):
+    """One least cut between two neighbouring metals centred at (x, y), snapped to the grid. Returns the cut box."""
+    half = tech.nm(tech.CUTS[VIA_BETWEEN[(lower, upper)]][1]) // 2
+    x, y = geo.snap_down(x), geo.snap_down(y)
+    return via(cell, lower, upper, db.Box(x - half, y - half, x + half, y + half), least_area)
 
 
 def via_stack(cell, lower, upper, box):

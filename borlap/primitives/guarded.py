@@ -46,6 +46,15 @@ def check_room(what, width, height, extent, latch_up="LU.2"):
                          f"beyond {latch_up} ({tech.rule(latch_up)} um)")
 
 
+def check_opening(kind, opening, described):
+    """An opening inside a tap ring whose centre keeps LU.2 (nfet) or LU.3 (pfet) from the ring."""
+    reach = min(opening.width(), opening.height()) // 2
+    rule = "LU.2" if kind == "nfet" else "LU.3"
+    if reach >= tech.nm(rule):
+        raise ValueError(f"{described} gives an opening of {opening.width() * tech.DBU:g} x {opening.height() * tech.DBU:g} um, "
+                         f"which leaves diffusion {reach * tech.DBU:g} um from its tap ring, beyond {rule} ({tech.rule(rule)} um)")
+
+
 def guarded(kind, inner_w=2.0, inner_h=2.0, ring_w=0.29, rows=1, out="build/prims"):
     """A minimum nfet in a p+ tap ring (kind nfet) or a minimum pfet in a filled n-well ring (kind pfet)."""
     # CHECK

@@ -112,6 +112,7 @@ RULES = {
     "m3.2": 0.3,
     "m3.4": 0.065,  # met3 enclosure of via2
     "m3.6": 0.24,
+    "m3.3d": 0.4,  # met3 spacing to met3 wider than 3 um
     "via3.1": 0.2,
     "via3.2": 0.2,
     "via3.4": 0.06,  # met3 enclosure of via3
@@ -120,6 +121,7 @@ RULES = {
     "m4.2": 0.3,
     "m4.3": 0.065,  # met4 enclosure of via3
     "m4.4a": 0.24,
+    "m4.5b": 0.4,  # met4 spacing to met4 wider than 3 um
     # MiM capacitor between met3 and capm
     "capm.1": 1.0,  # capm width
     "capm.2a": 0.84,  # capm spacing
@@ -127,6 +129,7 @@ RULES = {
     "capm.4": 0.14,  # capm enclosure of via3
     "capm.5": 0.14,  # capm spacing to via3
     "capm.11": 0.5,  # capm spacing to unrelated met3
+    "capm.2b": 1.2,  # spacing of MiM bottom plates (capm grown by capm.3), and of one to unrelated met3
     # latch-up
     "LU.2": 15.0,  # n+ diffusion distance to a p+ tap
     "LU.3": 15.0,  # p+ diffusion distance to an n+ tap

@@ -1,0 +1,3 @@
+* Devices with no subcircuit around them
+X1 TOP1 BOT1 sky130_fd_pr__cap_mim_m3_1 w=13.065 l=13.065
+X2 TOP2 BOT2 sky130_fd_pr__cap_mim_m3_1 w=13.065 l=52.26

@@ -2,7 +2,7 @@
 
 BORLAP is a Python library of SKY130 layout primitives and the analog blocks built from them. Every cell is drawn with klayout.db on our own device generators and comes with a SPICE subcircuit written from its parameters and an xschem 3.4 symbol. The library is being proved on sdm2, a fully differential, second-order, 1-bit switched-capacitor delta-sigma modulator (40 kHz band, OSR 128, fs 10.24 MHz, 1.8 V) for sensor read-out beside noisy digital logic.
 
-The device generators, the transmission gate, the guard rings and a deep n-well test cell exist now. The modulator and its blocks do not exist yet; `signoff/pending` lists every row and cell of the specification that is not built or not met.
+The device generators, the transmission gate, the guard rings, a deep n-well test cell, the common-centroid differential pair, the cascode mirror and the unit-capacitor array exist now. The modulator and its blocks do not exist yet; `signoff/pending` lists every row and cell of the specification that is not built or not met.
 
 ## Tools
 
@@ -38,15 +38,29 @@ Each generator checks its parameters against the rules in `borlap/tech/sky130.py
 | `guarded` | a ring with a minimum nfet (`kind="nfet"`, p+ ring) or pfet (filled n-well ring) inside | D G S VSS or VDD |
 | `isolated_nfet` | `w`, `l`, `fingers` of an nfet in the isolated p-well of a deep n-well | D G S VDDA VSSA VSUB |
 | `mim_unit` | `w`, `l` of a cap_mim_m3_1 plate | TOP BOT |
+| `diff_pair` | `kind`, `w` (per finger), `l`, `fingers` per device, `pattern` (`ABBA` or `ABBA/BAAB`), `dummies` at each row end | DA DB GA GB S B |
+| `cascode_mirror` | `kind`, `w`, `l` of the mirror fingers, `wc`, `lc` of the cascode fingers, whole `ratio` of output to input stacks | IN OUT VSS or VDD |
+| `cap_array` | `w`, `l` of the unit plate, a list of whole `ratios`, `rings` of dummy units | TOP1 BOT1 TOP2 BOT2 ... DUM |
 
-The devices below them (`borlap/devices`) are nfet_01v8 and pfet_01v8 with contacted source and drain columns and a gate bar on either side, contact and via arrays, a cap_mim_m3_1 unit, tap strips and rings, and met1 to met4 wires and via stacks.
+The devices below them (`borlap/devices`) are nfet_01v8 and pfet_01v8 with contacted source and drain columns and a gate bar on either side, rows of fingers whose gates are joined run by run, contact and via arrays, a cap_mim_m3_1 unit, tap strips and rings, and met1 to met4 wires and via stacks.
+
+The pair, the mirror and the array are drawn for matching. The pair builds each device from two-finger units in a common-centroid pattern, with dummies at both ends of every row, and gives both halves the same wire and the same vias. The mirror is a self-biased stacked cascode of unit stacks, the input stack in the middle. The array places its groups about a common centre inside a ring of dummy units, and each unit has the same stubs and a shield of its own. The note Matched layout in `doc` describes the three layouts and what checks them.
 
 A guard ring alone holds no device, and signoff's lvs refuses such a cell in an analog configuration. The rings are therefore signed off in the form `guarded`, around the transistor whose body they tie, which lvs then checks. `isolated_nfet` shows that Magic's extraction keeps VSSA (the isolated p-well) and VSUB (the substrate) apart: its LVS passes with the nfet's body on VSSA, and the fault that drops the deep n-well makes lvs fail.
 
 ## Sign-off
 
-`signoff/prims.toml` lists the 49 cells of the sweep table in `borlap/sweep.py` (15 transmission gates, 13 rings of each kind, 4 deep n-well cells, 4 MiM units), the tgate bench and two faults (a cut n-to-p spacing in `tgate`, caught by drc, and the deep n-well dropped from `isolated_nfet`, caught by lvs). The limits and corners are the locked copies in `signoff/*.limits.toml`.
+`signoff/prims.toml` lists the 91 cells of the sweep table in `borlap/sweep.py` (15 transmission gates, 13 rings of each kind, 4 deep n-well cells, 4 MiM units, 15 pairs, 14 mirrors and 13 capacitor arrays), the four reference benches and four faults. The faults are a cut n-to-p spacing in `tgate`, caught by drc, the deep n-well dropped from `isolated_nfet`, caught by lvs, a mirror with one output stack missing, caught by mirror_ratio, and one capacitor group drawn 0.9% narrower than its schematic, which lvs allows and cap_ratio catches. The limits and corners are the locked copies in `signoff/*.limits.toml`.
 
-`signoff run signoff/prims.toml` ends in `SIGNOFF OPEN`. drc, lvs and pex pass on all 49 cells, both faults are caught, and `tgate_ron` passes. That row holds the modulator's DAC gate (wn 1 um, wp 3 um, l 0.15 um) to 2000 ohm 0.2 V from either rail, and the gate reads 1376, 1859 and 1050 ohm at tt, ss and ff, each time at the high end, where its pfet carries the current. The open rows are the pair, mirror and capacitor reference rows, which come with the next part. The gate first planned for the DAC, with wp 2 um, stays in the sweep. It reads 2817 ohm at ss, over the limit, and `doc/tgate_ron.md` keeps its attempts beside the hand calculation.
+`signoff run signoff/prims.toml` ends in `SIGNOFF PASS`. drc, lvs and pex pass on all 91 cells and the four faults are caught. The reference rows read as follows on the extracted cells:
 
-Time to generate the DAC tgate (wp 3 um) and sign it off as one whole process (drc, lvs, pex and tgate_ron at three corners): median of five runs 3.7 s (3.4 to 4.0 s), with `benches/time_tgate.sh` on an 8-core machine.
+| Row | Cell | Limit | tt | ss | ff |
+|---|---|---|---|---|---|
+| tgate_ron | tgate_wn1p0_wp3p0_l0p15 | 2000 ohm | 1376 | 1859 | 1050 |
+| pair_offset, sigma of 30 samples | diff_pair_pfet_w8p75_l1p0_f8_abba_baab | 1.2 mV | 1.139 | | |
+| mirror_ratio | cascode_mirror_nfet_w8p0_l2p0_wc8p0_lc0p5_r4 | 2% | 0.040 | 0.046 | 0.041 |
+| cap_ratio | cap_array_w13p065_l13p065_r1x4 | 0.2% | 7e-6 | 6e-6 | 8e-6 |
+
+signoff draws mismatch at the typical corner only. Two cells first planned stay in the sweep as drawn and signed-off cells. The DAC gate with wp 2 um reads 2817 ohm at ss (note Transmission gate on-resistance). The pair of about 50 um2 per device (w 6.25 um) reads 1.219 mV on its extracted cell, over the limit, so the OTA's pair is 70 um2 per device (note Input pair offset). The notes Cascode mirror ratio and Capacitor ratio give the other two benches and their hand comparisons.
+
+Time to generate a reference cell and sign it off as one whole process, as the median of five runs of `benches/time_signoff.sh` on an 8-core machine: the DAC tgate (drc, lvs, pex and tgate_ron at three corners) 4.9 s (4.5 to 5.9 s), and the OTA's input pair diff_pair_pfet_w8p75_l1p0_f8_abba_baab (drc, lvs, pex and pair_offset over 30 samples) 5.7 s (5.3 to 6.2 s). Three such sets, run one after another on the quiet machine, gave medians of 4.9 to 5.9 s for the tgate and 4.5 to 6.5 s for the pair, so a single figure is good to about 20%.
