@@ -50,15 +50,16 @@ def check_fingers(fingers, what="fingers"):
     return int(fingers)
 
 
-def check_size(kind, w, l):
-    """The kit's least width and length of the 1.8 V devices."""
+def check_size(kind, w, l, names=("w", "l")):
+    """The kit's least width and length of the 1.8 V devices; names are the parameters as the caller calls them."""
     if kind not in ("nfet", "pfet"):
         raise ValueError(f"kind must be nfet or pfet, not {kind!r}")
-    w_units, l_units = geo.to_dbu(w, "w"), geo.to_dbu(l, "l")
+    w_name, l_name = names
+    w_units, l_units = geo.to_dbu(w, w_name), geo.to_dbu(l, l_name)
     if w_units < tech.nm("difftap.2"):
-        raise ValueError(f"w = {w} um is below difftap.2, the least {tech.DEVICES[kind]} width of {tech.rule('difftap.2')} um")
+        raise ValueError(f"{w_name} = {w} um is below difftap.2, the least {tech.DEVICES[kind]} width of {tech.rule('difftap.2')} um")
     if l_units < tech.nm("poly.1a"):
-        raise ValueError(f"l = {l} um is below poly.1a, the least poly width and channel length of {tech.rule('poly.1a')} um")
+        raise ValueError(f"{l_name} = {l} um is below poly.1a, the least poly width and channel length of {tech.rule('poly.1a')} um")
     return w_units, l_units
 
 
@@ -69,6 +70,13 @@ END = tech.nm("licon.11") + tech.nm("licon.1") + tech.nm("licon.5a")
 # and its met1 m1.2 from the source and drain met1.
 BAR_GAP = 230
 BAR_HEIGHT = tech.nm("licon.1") + 2 * tech.nm("licon.8a")
+
+
+def fingers_from(start, fingers, l_units):
+    """Diffusion length, gate left edges and contact column left edges of fingers whose diffusion starts at start."""
+    gates = [start + END + finger * (l_units + SD) for finger in range(fingers)]
+    columns = [start + tech.nm("licon.5a")] + [left + l_units + tech.nm("licon.11") for left in gates]
+    return 2 * END + fingers * l_units + (fingers - 1) * SD, gates, columns
 
 
 def mos(layout, kind, w, l, fingers=1, gate="top"):
@@ -83,11 +91,9 @@ def mos(layout, kind, w, l, fingers=1, gate="top"):
     draw = existing is None
 
     # PLACE
-    length = 2 * END + fingers * l_units + (fingers - 1) * SD
+    length, gates, lefts = fingers_from(0, fingers, l_units)
     diff = db.Box(0, 0, length, w_units)
-    gates = [END + finger * (l_units + SD) for finger in range(fingers)]
-    columns = [db.Box(x, 0, x + tech.nm("licon.1"), w_units)
-               for x in [tech.nm("licon.5a")] + [left + l_units + tech.nm("licon.11") for left in gates]]
+    columns = [db.Box(x, 0, x + tech.nm("licon.1"), w_units) for x in lefts]
     sides = ["top", "bottom"] if gate == "both" else [gate]
     if draw:
         rect(cell, "diff", diff)

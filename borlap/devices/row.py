@@ -23,7 +23,6 @@ class Row:
     shift: db.Trans
     gates: list  # poly of each finger over the diffusion, left to right
     columns: list  # met1 of each column, left to right
-    diffusions: list  # one box per segment
 
     @property
     def height(self):
@@ -36,9 +35,6 @@ class Row:
     @property
     def middle(self):
         return geo.snap_down(self.bottom + self.height // 2)
-
-    def gate(self, finger):
-        return self.shift * self.gates[finger]
 
     def column(self, index):
         return self.shift * self.columns[index]
@@ -57,7 +53,7 @@ class Row:
 
 
 def segment_length(fingers, l_units):
-    return 2 * mosfet.END + fingers * l_units + (fingers - 1) * mosfet.SD
+    return mosfet.fingers_from(0, fingers, l_units)[0]
 
 
 def row(top, name, kind, w, l, segments, x=0, y=0, pitch=None):
@@ -66,7 +62,7 @@ def row(top, name, kind, w, l, segments, x=0, y=0, pitch=None):
     Segments follow each other difftap.3 apart, or are centred in slots of pitch."""
     w_units, l_units = mosfet.check_size(kind, w, l)
     cell = top.layout().create_cell(name)
-    gates, columns, diffusions = [], [], []
+    gates, columns, diffusions = [], [], []  # diffusions: one box per segment
 
     # SEGMENTS
     start = 0
@@ -79,8 +75,7 @@ def row(top, name, kind, w, l, segments, x=0, y=0, pitch=None):
             start = index * pitch + geo.snap_down((pitch - length) // 2)
         diff = rect(cell, "diff", (start, 0, start + length, w_units))
         diffusions.append(diff)
-        lefts = [start + mosfet.END + finger * (l_units + mosfet.SD) for finger in range(fingers)]
-        xs = [start + tech.nm("licon.5a")] + [left + l_units + tech.nm("licon.11") for left in lefts]
+        _, lefts, xs = mosfet.fingers_from(start, fingers, l_units)
         for column_x in xs:
             columns.append(mosfet.column(cell, db.Box(column_x, 0, column_x + tech.nm("licon.1"), w_units)))
         for left in lefts:
@@ -95,4 +90,4 @@ def row(top, name, kind, w, l, segments, x=0, y=0, pitch=None):
 
     shift = db.Trans(x, y)
     top.insert(db.CellInstArray(cell.cell_index(), shift))
-    return Row(kind, w, l, cell, shift, gates, columns, diffusions)
+    return Row(kind, w, l, cell, shift, gates, columns)

@@ -2,6 +2,8 @@
 
 import numbers
 
+import klayout.db as db
+
 
 from ..cell import Cell, new_layout
 from ..devices import geometry as geo
@@ -17,6 +19,7 @@ ROW_GAP = 650  # mirror diffusion to cascode diffusion, nsd.2 between their impl
 STRAP = tech.nm("via.1a") + 2 * tech.nm("m2.4")
 STRAP_PITCH = 440  # IN above and OUT below the cascode row's middle
 UNIT = 2  # fingers of a unit, source or drain outside and the other in the middle
+TIE = 230  # met1 across a dummy unit's columns to the ring
 
 
 def name_of(kind, w, l, wc, lc, ratio):
@@ -26,11 +29,7 @@ def name_of(kind, w, l, wc, lc, ratio):
 
 def check(kind, w, l, wc, lc, ratio):
     mosfet.check_size(kind, w, l)
-    wc_units, lc_units = geo.to_dbu(wc, "wc"), geo.to_dbu(lc, "lc")
-    if wc_units < tech.nm("difftap.2"):
-        raise ValueError(f"wc = {wc} um is below difftap.2, the least {tech.DEVICES[kind]} width of {tech.rule('difftap.2')} um")
-    if lc_units < tech.nm("poly.1a"):
-        raise ValueError(f"lc = {lc} um is below poly.1a, the least poly width and channel length of {tech.rule('poly.1a')} um")
+    mosfet.check_size(kind, wc, lc, ("wc", "lc"))
     if isinstance(ratio, bool) or not isinstance(ratio, numbers.Integral):
         raise ValueError(f"ratio must be a whole number of unit stacks, not {ratio!r}")
     if ratio < 1:
@@ -107,16 +106,13 @@ def cascode_mirror(kind="nfet", w=4.0, l=1.0, wc=2.0, lc=0.5, ratio=4, out="buil
     for x in (x_left, x_right):
         wires.via_at(top, "met1", "met2", x, y)
     wires.wire(top, "met2", (geo.snap_down(x_left), y), (geo.snap_down(x_right), y), STRAP)
-    half = 115
+    middle = opening.center().x
     for placed in (mirror, cascode):
-        y = placed.middle
-        rect(top, "met1", (opening.left, y - half, placed.column(2).right, y + half))
-        rect(top, "met1", (placed.column(3 * len(units) - 3).left, y - half, opening.right, y + half))
+        for first, last in ((0, 2), (3 * len(units) - 3, 3 * len(units) - 1)):
+            across = placed.column(first) + placed.column(last)
+            guarded.tie_to_ring(top, db.Box(across.left, placed.middle - TIE // 2, across.right, placed.middle + TIE // 2), opening, middle)
     for bar in dummy_bars:
-        if bar.center().x < opening.center().x:
-            rect(top, "met1", (opening.left, bar.bottom, bar.right, bar.top))
-        else:
-            rect(top, "met1", (bar.left, bar.bottom, opening.right, bar.top))
+        guarded.tie_to_ring(top, bar, opening, middle)
 
     # PINS
     geo.label(top, "met2", "IN", straps["IN"])

@@ -1,5 +1,7 @@
 """Common-centroid differential pair: devices A and B on a shared tail, dummies at the row ends, its own tap ring."""
 
+import klayout.db as db
+
 from ..cell import Cell, new_layout
 from ..devices import geometry as geo
 from ..devices import mos as mosfet
@@ -16,6 +18,7 @@ SIDE = {"A": "top", "B": "bottom"}
 OTHER_SIDE = {"top": "bottom", "bottom": "top"}
 
 RING = 290
+TIE = 230  # met1 across the dummy columns to the ring
 CHANNEL = 400  # between the gate bars of neighbouring rows
 STRAP = tech.nm("via.1a") + 2 * tech.nm("m2.4")  # met2 strap height over a via1
 STRAP_PITCH = 450  # DA above and DB below the tail strap
@@ -192,17 +195,12 @@ def _join_rows(top, buses, straps):
 def _tie_dummies(top, placed, bars, nets, opening):
     """Dummy gates and outer columns to the ring: met1 across the dummy columns and from each dummy bar."""
     outer = [index for index, net in enumerate(nets) if net == "B"]
-    half = 115
-    y = placed.middle
-    left = [index for index in outer if index < len(nets) // 2]
-    right = [index for index in outer if index > len(nets) // 2]
-    rect(top, "met1", (opening.left, y - half, placed.column(left[-1]).right, y + half))
-    rect(top, "met1", (placed.column(right[0]).left, y - half, opening.right, y + half))
+    middle = placed.column(len(nets) // 2).center().x
+    for side in ([index for index in outer if index < len(nets) // 2], [index for index in outer if index > len(nets) // 2]):
+        across = placed.column(side[0]) + placed.column(side[-1])
+        guarded.tie_to_ring(top, db.Box(across.left, placed.middle - TIE // 2, across.right, placed.middle + TIE // 2), opening, middle)
     for bar in bars:
-        if bar.center().x < placed.column(len(nets) // 2).center().x:
-            rect(top, "met1", (opening.left, bar.bottom, bar.right, bar.top))
-        else:
-            rect(top, "met1", (bar.left, bar.bottom, opening.right, bar.top))
+        guarded.tie_to_ring(top, bar, opening, middle)
 
 
 def _spice(kind, w, l, plans):

@@ -5,6 +5,7 @@ import klayout.db as db
 from ..cell import Cell, new_layout
 from ..devices import geometry as geo
 from ..devices import mos as mosfet
+from ..devices.geometry import rect
 from ..tech import sky130 as tech
 from . import rings
 
@@ -34,25 +35,28 @@ def label_device(top, device, shift):
     geo.label(top, "met1", "S", shift * device.source[0])
 
 
-def check_room(what, width, height, extent, latch_up="LU.2"):
+def check_room(kind, width, height, extent):
     need_w, need_h = extent.width() + 2 * CLEARANCE, extent.height() + 2 * CLEARANCE
     if width < need_w or height < need_h:
-        raise ValueError(f"inner {width * tech.DBU:g} x {height * tech.DBU:g} um does not hold {what} "
+        raise ValueError(f"inner {width * tech.DBU:g} x {height * tech.DBU:g} um does not hold a {kind} "
                          f"({need_w * tech.DBU:g} x {need_h * tech.DBU:g} um with {CLEARANCE * tech.DBU:g} um to the tap, difftap.3 and poly.5)")
-    # Half the shorter side of the opening bounds the distance from the centred device to the ring.
-    reach = min(width, height) // 2
-    if reach >= tech.nm(latch_up):
-        raise ValueError(f"inner {width * tech.DBU:g} x {height * tech.DBU:g} um leaves diffusion {reach * tech.DBU:g} um from the ring, "
-                         f"beyond {latch_up} ({tech.rule(latch_up)} um)")
+    check_opening(kind, db.Box(0, 0, width, height), f"a {kind} centred in inner {width * tech.DBU:g} x {height * tech.DBU:g} um")
 
 
 def check_opening(kind, opening, described):
-    """An opening inside a tap ring whose centre keeps LU.2 (nfet) or LU.3 (pfet) from the ring."""
+    """Half the shorter side of an opening bounds the distance from what it holds to the ring: LU.2 for an nfet, LU.3 for a pfet."""
     reach = min(opening.width(), opening.height()) // 2
     rule = "LU.2" if kind == "nfet" else "LU.3"
     if reach >= tech.nm(rule):
-        raise ValueError(f"{described} gives an opening of {opening.width() * tech.DBU:g} x {opening.height() * tech.DBU:g} um, "
-                         f"which leaves diffusion {reach * tech.DBU:g} um from its tap ring, beyond {rule} ({tech.rule(rule)} um)")
+        raise ValueError(f"{described}, an opening of {opening.width() * tech.DBU:g} x {opening.height() * tech.DBU:g} um, "
+                         f"leaves diffusion {reach * tech.DBU:g} um from its tap ring, beyond {rule} ({tech.rule(rule)} um)")
+
+
+def tie_to_ring(top, box, opening, middle):
+    """met1 over box's height from box to the ring side of opening nearer to it, left of middle or right of it."""
+    if box.center().x < middle:
+        return rect(top, "met1", (opening.left, box.bottom, box.right, box.top))
+    return rect(top, "met1", (box.left, box.bottom, opening.right, box.top))
 
 
 def guarded(kind, inner_w=2.0, inner_h=2.0, ring_w=0.29, rows=1, out="build/prims"):
@@ -63,7 +67,7 @@ def guarded(kind, inner_w=2.0, inner_h=2.0, ring_w=0.29, rows=1, out="build/prim
     ring_kind, supply = ("p", "VSS") if kind == "nfet" else ("n", "VDD")
     width, height, ring, rows = rings.check_ring(ring_kind, inner_w, inner_h, ring_w, rows, filled=True)
     scratch = new_layout()
-    check_room(f"a {kind}", width, height, drawn_extent(mosfet.mos(scratch, kind, **DEVICE).cell), "LU.2" if kind == "nfet" else "LU.3")
+    check_room(kind, width, height, drawn_extent(mosfet.mos(scratch, kind, **DEVICE).cell))
 
     # PLACE
     name = rings.ring_name(ring_kind, inner_w, inner_h, ring_w, rows, filled=kind == "pfet") + f"_{kind}"
