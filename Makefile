@@ -8,7 +8,7 @@ BASE_PYTHON := $(or $(KLAYOUT_PYTHON),python3)
 SITE := $(if $(KLAYOUT_PYTHON),--system-site-packages,)
 PYTEST_FLAGS ?= -q
 
-.PHONY: all env prims mod check test signoff-prims clean
+.PHONY: all env prims mod check test signoff-prims study clean
 
 all: mod
 
@@ -28,6 +28,10 @@ signoff-prims: prims
 
 test: env prims
 	$(PYTHON) -m pytest $(PYTEST_FLAGS)
+
+# The loop study tables are generated; the note Behavioural loop model discusses them.
+study: env
+	$(PYTHON) -m borlap.model.study > doc/loop_study.md
 
 # The modulator does not exist yet: sign off what exists and print what is pending.
 mod: signoff-prims

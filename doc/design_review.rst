@@ -10,7 +10,7 @@ The tables name the parts of the work as follows, in the order they are done:
 
 - issue 2: device generators, transmission gate, guard rings, deep n-well test cell and sign-off of the primitive sweeps (landed)
 - issue 3: common-centroid pair, cascode mirror and unit-capacitor array, with the reference rows pair_offset, mirror_ratio and cap_ratio (landed)
-- issue 4: behavioural model with kT/C noise and the swing clip, spectrum analysis, psrr estimator and coefficient study
+- issue 4: behavioural model with kT/C noise and the swing clip, spectrum analysis, psrr estimator and coefficient study (landed)
 - issue 5: OTA schematic and layout with the rows ota_gain, ota_ugbw and ota_pm, the halved-Miller fault and the timing of an integrator slice
 - issue 9: tgate_ron on the modulator's DAC gate, and the rows DR13 to DR20 of this review (landed)
 - issue 10: bootstrapped sampling switch on its deep n-well island, the Cd2 plate short and the Cs2 return to VCMO, with the switch bench
@@ -58,7 +58,7 @@ Findings of the first review
      - With 1.5 mV of offset the component near fs/2 leaks into the 10 kHz bin, and a true rejection of 62 dB reads as 22 to 42 dB. A tone-off floor at zero offset does not show it.
      - Linear sinc3 of length 64 started 256 samples ahead, single 10 kHz bin with droop correction. The tone-off floor is checked with 3 mV DC at each corner and must sit at least 10 dB below -81 dBFS.
      - psrr estimator and its tests (issue 4). psrr floor row at each corner (sdm2 part).
-     - open
+     - estimator landed: at 3 mV DC with the tone off the ideal loop reads -106.9 dBFS and the worst of 200 kT/C seeds -94.2 dBFS, and 1.5 and 5.7 mV of offset read within 0.4 dB of the true rejection (tests/test_psrr.py). Floor row open (sdm2 part).
    * - DR5
      - serious
      - Cs1 mismatch times the gap between a fixed 0.9 V input common mode and VDDA/2 limits PSRR to 20 log(2/eps) whatever the offset. With the offset budget, all 30 samples pass with probability 0.13.
@@ -70,7 +70,7 @@ Findings of the first review
      - The band-sum SNDR of one 4,096-sample record scatters by 2.2 dB, so an exact model misses a 3 dB comparison at one of three corners in about 43% of runs.
      - The sndr post script also prints sndr_fit_db (0.6 dB scatter in the ideal loop). The model and Verilog-A comparisons use it against model records of at least 2^18 samples with the same kT/C noise. The binding row stays on the band sum.
      - Long model records (issue 4), sndr_fit_db in the sndr bench (sdm2 part), the comparisons (comparison part).
-     - open
+     - estimator landed with 1.1 dB scatter over 100 seeds, not 0.6 dB, because the loop's own third harmonic must be added (note Behavioural loop model). Bench and comparisons open.
    * - DR7
      - serious
      - With the nulling zero placed on p2, halving Cc also doubles the zero, so the phase margin stays above 55 degrees and the halved-Miller fault escapes.
@@ -82,7 +82,7 @@ Findings of the first review
      - Swapping the integrator gains (g1 = 1/2, a2 = 1/4) leaves the bitstream of an unclipped loop unchanged, while v1 rises to 1.33 x VDDA.
      - The model clips v1 and v2 at the measured OTA swing and reports their peaks, and the comparison includes the peaks. With the clip the swapped loop falls to 30 to 35 dB. The fault patch is this cross swap.
      - Model with swing clip (issue 4). Fault entry judged by the model comparison (comparison part).
-     - open
+     - model landed: with a 0.6 V clip the swapped loop reads 52.6 dB below the design in sndr_fit_db (tests/test_loop_fault.py). Comparison with transistor-level records open.
    * - DR9
      - serious
      - About 250 transistors at about 0.2 s per period put CI at about 280 CPU minutes, which is about 140 minutes on two cores. That is over the 60-minute budget and CI's hard limit.
@@ -94,7 +94,7 @@ Findings of the first review
      - Ideal SQNR at -6 dBFS is 84 dB on records of 2^18 samples, not 87 dB. The 87 dB came from one 16,384-sample record with a symmetric Hann window.
      - The figures in the plan are corrected. The coefficient study uses a periodic Hann window and records of at least 2^18 samples.
      - Coefficient study (issue 4).
-     - open
+     - closed: 83.7 dB band sum at -6 dBFS with the loop's third harmonic, 84.0 dB peak at -4.5 dBFS (loop study tables, ``make study``)
    * - DR11
      - moderate
      - The Tian probe reads T = beta A with beta = 0.77, so an OTA that meets 60 MHz shows 41 to 46 MHz and fails the 50 MHz row.
@@ -106,7 +106,7 @@ Findings of the first review
      - A sinc3 of decimation M has 3(M - 1) + 1 taps, so 64 warm-up samples are too few for M = 64, which reads a perfect design as 27 dB of rejection.
      - 256 warm-up samples with M = 64, counted in the CI table.
      - psrr estimator (issue 4). psrr bench with 256 warm-up samples and its CI time (sdm2 part).
-     - open
+     - estimator landed, refuses a warm-up under 189 samples (tests/test_psrr.py). Bench open.
 
 Issue 2 closes none of these entries. It does contain the deep n-well test cell, an nfet_01v8 in the isolated p-well with a p-tap ring to VSSA inside, an n-well ring to VDDA and a p-tap ring to VSUB outside. The cell passes Magic extraction and LVS with VSSA and VSUB as separate nets. That result bears on the isolation scheme of the plan, which had left Magic's handling of the isolated p-well open, and not on any DR entry.
 
@@ -167,13 +167,13 @@ DR13 came from the tgate bench of issue 2. DR14 to DR17 were found by reading th
      - The sndr bench now carries the OTA's noise and the model only kT/C. With 49 uV of flicker noise the bench reads about 79.5 dB and the model 83.1 dB, so an exact model fails the 3 dB comparison.
      - The model reads the OTA's thermal density and flicker coefficient at each corner from the ota bench and adds the same input-referred noise.
      - Noise inputs of the model (issue 4, with the ota bench figures of issue 5). Model comparison (comparison part).
-     - open, pending (borlap:model)
+     - open, pending (borlap:model): the model takes the OTA's white and flicker noise as inputs (issue 4), and reading them from the ota bench waits for issue 5
    * - DR20
      - moderate
      - The OTA's white noise is sampled over the closed-loop noise bandwidth of about 72 MHz, and a trnoise step of T/4 carries about 20 MHz. Sized from the density, the bench reads the white part 3.6 to 7 times low in power, and a design with twice the planned thermal density reads about 1.4 dB better than it is.
      - The OTA's white part is sized like the kT/C sources, by matching the variance at the sampling instants in a transient of the static case at the sndr bench's noise step.
      - Sizing runs of the noise sources (noise part).
-     - open, pending (mod:review:case3_ota_noise)
+     - open, pending (mod:review:case3_ota_noise): the sizing rule and its static case exist for kT/C (issue 4, note kT/C noise in the transient benches), and the OTA's white part waits for the ota bench
 
 Cases of the second review
 --------------------------
@@ -218,3 +218,8 @@ These came up while the tables were written. They change no limit.
 - The locked limits hold no row for the psrr floor of DR4 or for the CMFB phase margin of DR3. They will be rows of the project's own modulator configuration.
 - The input pair of about 50 um2 per device reads 1.219 mV on its extracted cell with signoff's 30 seeds, over the 1.2 mV of pair_offset. By hand it is 1.171 mV, and a sigma from 30 samples scatters by about 13%. The OTA's pair is therefore 70 um2 per device (w 8.75 um, 8 fingers, l 1 um), which reads 1.139 mV (issue 3, note Input pair offset). Its gate capacitance of about 290 fF per device, against 214 fF, lowers the first integrator's feedback factor from about 0.72 to 0.69 and lengthens the closed-loop time constant by about 4%. The OTA issue settles with that pair.
 - The 1:4 capacitor array of 0.35 pF units with one dummy ring takes 0.0107 mm2, because every unit sits in its own shield cage. The plan gives about 0.011 mm2 for all the arrays, so the area budget is read again when the integrators are laid out (integrator part).
+- The coefficient study (note Behavioural loop model) keeps the plan's coefficients but finds that v1 peaks at 0.552 V per side at -6 dBFS and 1.62 V, and a clip at 0.55 V costs 0.6 dB. The OTA must give at least 0.56 V per side, so its target is 0.6 V per side with gain above 60 dB, not 0.55 V. At 0.6 V the open-unit fault still reads 41.9 dB against the 74 dB row.
+- The second-order formula of the functional-blocks thesis (section 3.1) lies 1.4 to 1.8 dB above the ideal loop from -20 to -9 dBFS and 3.3 dB above it at -6 dBFS, where the 1-bit quantizer's effective gain has fallen. That last case is a listed miss of the model tests.
+- In the noise-free loop an offset near 1 or 2 mV puts an idle tone close to 10 kHz, and the psrr estimator then reads up to 2 dB away from the true rejection. The psrr bench carries no trnoise, so its readings share this error at such offsets. At 1.5 and 5.7 mV the error is below 0.4 dB.
+- The idle figure reads 3.8 dB median and above 6 dB in 23 of 200 records of tone-free shaped noise, so the 6 dB stretch limit of idle_tones sits inside the figure's own scatter on 4,096 samples.
+- The .noise integral of the DAC gate charging Cs1 is 0.80 to 0.82 of kT/C at the three corners, because the kit's channel noise at zero Vds is short of 4kT/R by that factor. The sndr bench will size its kT/C sources for kT/C itself, as the behavioural model does. trnoise draws new values on every run whatever the seed, while trrandom repeats under signoff's `.option seed`. The specification asks for trnoise, so sndr_db will move between runs as the plan expects.

@@ -2,7 +2,7 @@
 
 BORLAP is a Python library of SKY130 layout primitives and the analog blocks built from them. Every cell is drawn with klayout.db on our own device generators and comes with a SPICE subcircuit written from its parameters and an xschem 3.4 symbol. The library is being proved on sdm2, a fully differential, second-order, 1-bit switched-capacitor delta-sigma modulator (40 kHz band, OSR 128, fs 10.24 MHz, 1.8 V) for sensor read-out beside noisy digital logic.
 
-The device generators, the transmission gate, the guard rings, a deep n-well test cell, the common-centroid differential pair, the cascode mirror and the unit-capacitor array exist now. The modulator and its blocks do not exist yet; `signoff/pending` lists every row and cell of the specification that is not built or not met.
+The device generators, the transmission gate, the guard rings, a deep n-well test cell, the common-centroid differential pair, the cascode mirror and the unit-capacitor array exist now, with a behavioural model of the modulator's loop and the spectrum, supply-rejection and idle-tone estimators that its benches will use. The modulator's blocks do not exist yet; `signoff/pending` lists every row and cell of the specification that is not built or not met.
 
 ## Tools
 
@@ -64,3 +64,32 @@ A guard ring alone holds no device, and signoff's lvs refuses such a cell in an 
 signoff draws mismatch at the typical corner only. Two cells first planned stay in the sweep as drawn and signed-off cells. The DAC gate with wp 2 um reads 2817 ohm at ss (note Transmission gate on-resistance). The pair of about 50 um2 per device (w 6.25 um) reads 1.219 mV on its extracted cell, over the limit, so the OTA's pair is 70 um2 per device (note Input pair offset). The notes Cascode mirror ratio and Capacitor ratio give the other two benches and their hand comparisons.
 
 Time to generate a reference cell and sign it off as one whole process, as the median of five runs of `benches/time_signoff.sh` on an 8-core machine: the DAC tgate (drc, lvs, pex and tgate_ron at three corners) 4.9 s (4.5 to 5.9 s), and the OTA's input pair diff_pair_pfet_w8p75_l1p0_f8_abba_baab (drc, lvs, pex and pair_offset over 30 samples) 5.7 s (5.3 to 6.2 s). Three such sets, run one after another on the quiet machine, gave medians of 4.9 to 5.9 s for the tgate and 4.5 to 6.5 s for the pair, so a single figure is good to about 20%.
+
+## Behavioural model and estimators
+
+`borlap/model/loop.py` is the numpy model of the sdm2 loop. Each integrator follows the finite-gain difference equation of the SIMSIDES thesis (section 3.2.1, equation 3.3) with one gain per input branch, taken from capacitor ratios. v1 and v2 are clipped at the OTA's swing and their peaks are reported. The model adds the sampled kT/C noise of every sampling capacitor, the OTA's input-referred noise, and the comparator's offset and hysteresis, all from a fixed seed. A record of 2^18 samples takes 0.13 s. `borlap/model/compare.py` holds the comparison that the transistor-level records will face (sndr_fit_db within 3 dB, v1 and v2 peaks within 15%).
+
+| Function | Figure |
+|---|---|
+| `analysis.spectrum.sndr` | sndr_db, the band sum of a periodic-Hann spectrum, with the signal, DC and harmonic bins named |
+| `analysis.spectrum.sndr_fit` | sndr_fit_db, the noise q s^4 + w fitted over the band and bins 17 to 256 of a 4,096-sample record, integrated over the band, harmonics added |
+| `analysis.psrr.psrr` | psrr_db, from a linear sinc3 of length 64 started 256 samples ahead and the single 10 kHz bin of 1,024 samples, droop corrected |
+| `analysis.idle.tone_excess` | tone_excess_db, the strongest in-band line over the median of the whitened floor, worst over a set of DC-input records |
+| `analysis.bitstream.read_bitstream` | DOUT at each falling edge of CLK, from a wrdata file |
+| `analysis.ktc.trnoise_amplitude` | NA of a trnoise source that gives a target variance at instants of a given phase within its step, after the node's RC |
+
+`make study` runs the coefficient study and writes its tables. The study keeps the plan's coefficients (a1 = b1 = 1/4, a2 = 1/2, b2 = 1/4), whose noise transfer is exactly (1 - z^-1)^2. On records of 2^18 samples at 1.62 V:
+
+| Figure | Value |
+|---|---|
+| SQNR at -6 dBFS, noise-free, band sum | 83.7 dB |
+| Peak SQNR, and overload level with a 0.6 V clip | 84.0 dB at -4.5 dBFS, -3.5 dBFS |
+| v1 and v2 peaks at -6 dBFS | 0.552 and 0.422 V per side |
+| Swing the OTA must give at -6 dBFS | 0.56 V per side, targeted at 0.6 V |
+| SNDR with kT/C noise, one unit of Ci1 open, 0.6 V clip | 41.9 dB, against 82.9 dB whole |
+| Integrator gains swapped (deliberate test bug), 0.6 V clip | sndr_fit_db 30.2 dB, against 82.8 dB |
+| Over 100 seeds of a 4,096-sample record at 1.8 V | sndr_db 84.2 dB, sigma 2.1 dB; sndr_fit_db 83.0 dB, sigma 1.1 dB |
+
+The note Behavioural loop model gives the model, the estimators, the study and what it leaves out.
+
+The transient benches will carry kT/C noise as trnoise sources. `benches/ktc_static.sp` runs .noise on the DAC gate charging Cs1 = 0.35 pF. Its integral is 0.81, 0.80 and 0.82 of kT/C at tt, ss and ff, because the kit's channel noise at zero Vds is short of 4kT/R by that factor, and its spectrum gives the node's time constant (3.19 ns at tt). With a step of T/4 and the sampling instants midway in a step, where the variance is flat to a skew of the instant, a transient of the same case reproduces the target variance within its statistics. The note kT/C noise in the transient benches gives the sizing rule and the runs.
