@@ -24,7 +24,7 @@ On a fresh machine:
     make mod      # builds everything that exists, signs it off, prints what is pending
     make check    # what CI runs: the primitive sign-off and the tests
 
-`make prims` writes the sweep cells to `build/prims/<name>.gds|.spice|.sym`. `.ci/run` runs `make check` with an empty HOME and prints `signoff/pending`.
+`make prims` writes the sweep cells to `build/prims/<name>.gds|.spice|.sym`, and `make study` rewrites the loop study tables in `doc` (about a minute). `.ci/run` runs `make check` with an empty HOME and prints `signoff/pending`.
 
 ## Primitives
 
