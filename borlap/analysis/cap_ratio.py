@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 from . import ngspice
+from .switch_ron import ModelError, logical_lines
 
 # At 1 MHz a 350 fF unit is 455 kohm, so 1 kohm of wiring in series lowers its reading by (wRC)^2,
 # 5 ppm, and the 2 uA read stays far above abstol. The kit's MiM model has no series resistance.
@@ -33,29 +34,14 @@ class CapRatioError(Exception):
 
 # NETLIST
 
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = re.split(r"\s[;$]", raw, maxsplit=1)[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise CapRatioError("continuation line with nothing before it")
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
 def read_subckt(netlist, cell=None):
     """(name, ports) of the subcircuit to measure: cell, or else the one not instantiated by another."""
     path = Path(netlist)
     if not path.is_file():
         raise CapRatioError(f"no netlist at {path}")
     try:
-        lines = logical_lines(path.read_text())
-    except (OSError, UnicodeDecodeError) as error:
+        lines = logical_lines(path.read_text(), path)
+    except (OSError, UnicodeDecodeError, ModelError) as error:
         raise CapRatioError(f"cannot read {path}: {error}") from None
 
     subckts, used, open_subckt = {}, set(), None

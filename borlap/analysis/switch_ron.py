@@ -94,24 +94,32 @@ def pdk_library():
     return path
 
 
-def spice_lines(path):
-    """Logical lines of a SPICE file with continuations joined and comments dropped."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise ModelError(f"cannot read {path}: {error}") from error
+def logical_lines(text, source="netlist"):
+    """Lines of SPICE text with continuations joined and comments dropped.
+
+    An inline ; or $ starts a comment only after whitespace, so a name holding $ (Magic writes some) is kept.
+    """
     lines = []
     for raw in text.splitlines():
-        line = re.split(r"[;$]", raw, maxsplit=1)[0].strip()
+        line = re.split(r"(?:^|\s)[;$]", raw, maxsplit=1)[0].strip()
         if not line or line.startswith("*"):
             continue
         if line.startswith("+"):
             if not lines:
-                raise ModelError(f"{path}: continuation line with nothing before it")
+                raise ModelError(f"{source}: continuation line with nothing before it")
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
     return lines
+
+
+def spice_lines(path):
+    """Logical lines of a SPICE file."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ModelError(f"cannot read {path}: {error}") from error
+    return logical_lines(text, path)
 
 
 def assignments(text, where):

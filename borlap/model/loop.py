@@ -5,7 +5,7 @@ import math
 
 import numpy as np
 
-from ..analysis.ktc import ktc_variance
+from ..analysis.ktc import kelvin, ktc_variance
 
 FS = 10.24e6
 
@@ -97,7 +97,7 @@ class Loop:
                 raise ValueError(f"{name} = {values!r} needs two positive numbers")
         if not (self.vdd > 0 and math.isfinite(self.vdd)):
             raise ValueError(f"vdd = {self.vdd!r} must be positive")
-        if not -273.15 < self.temp < 1000:
+        if kelvin(self.temp) > 1273.15:
             raise ValueError(f"temp = {self.temp!r} C is not a temperature")
         if self.hysteresis < 0 or not math.isfinite(self.hysteresis) or not math.isfinite(self.comparator_offset):
             raise ValueError("comparator offset must be finite and hysteresis finite and >= 0")
