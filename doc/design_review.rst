@@ -82,7 +82,7 @@ Findings of the first review
      - Swapping the integrator gains (g1 = 1/2, a2 = 1/4) leaves the bitstream of an unclipped loop unchanged, while v1 rises to 1.33 x VDDA.
      - The model clips v1 and v2 at the measured OTA swing and reports their peaks, and the comparison includes the peaks. With the clip the swapped loop falls to 30 to 35 dB. The fault patch is this cross swap.
      - Model with swing clip (issue 4). Fault entry judged by the model comparison (comparison part).
-     - model landed: with a 0.6 V clip the swapped loop reads 52.6 dB below the design in sndr_fit_db (tests/test_loop_fault.py). Comparison with transistor-level records open.
+     - model landed: with a 0.6 V clip the swapped loop reads 52.6 dB below the design in sndr_fit_db (tests/test_loop_fault.py), and the fault entry loop_swapped_gains of signoff/prims.toml is caught against the plan's figures. Comparison with transistor-level records open.
    * - DR9
      - serious
      - About 250 transistors at about 0.2 s per period put CI at about 280 CPU minutes, which is about 140 minutes on two cores. That is over the 60-minute budget and CI's hard limit.

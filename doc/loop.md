@@ -118,7 +118,7 @@ The deliberate test bug `tests/faults/loop_swapped_gains.patch` sets Ci1 to two 
 | gains swapped | none | 82.8 | 82.9 | 1.112 | 0 |
 | gains swapped | 0.6 V | 30.6 | 30.2 | 0.600 | 32,497 |
 
-Unclipped and noise-free, the two loops give the same bits (0 of 262,244 differ), and only the doubled v1 peak shows the fault. With the 0.6 V clip, sndr_fit_db is what catches it: the swapped loop reads 52.6 dB below the design against the 3 dB allowed. Its v1 peak is held at the clip, only 8% above the design's, which passes the 15% peak comparison. The test asserts that the comparison fails on sndr_fit_db by more than 40 dB.
+Unclipped and noise-free, the two loops give the same bits (0 of 262,244 differ), and only the doubled v1 peak shows the fault. With the 0.6 V clip, sndr_fit_db is what catches it: the swapped loop reads 52.6 dB below the design against the 3 dB allowed. Its v1 peak is held at the clip, only 8% above the design's, which passes the 15% peak comparison. `tests/test_loop_fault.py` asserts that the comparison fails on sndr_fit_db by more than 40 dB. The same patch is a fault entry of `signoff/prims.toml`, whose command is `tests/test_loop_design.py`: the design loop with a 0.6 V clip at 1.62 V must agree with the plan's figures for the ideal loop (84 dB, v1 at 0.68 and v2 at 0.52 of VDDA) under the same comparison. The design reads 83.9 dB in sndr_fit_db with no sample held, and the swapped loop fails it there.
 
 ## Spread of a 4,096-sample record
 
