@@ -73,6 +73,11 @@ PAIRS = [
     ("nfet", 5.0, 0.3, 12, "ABBA", 3),
     ("pfet", 4.0, 4.0, 4, "ABBA", 1),
     ("nfet", 1.5, 0.15, 24, "ABBA/BAAB", 1),
+    # Two dummies beside two-finger groups: the end bars' met1 once came 0.1 um apart at these lengths
+    ("pfet", 3.155, 1.355, 4, "ABBA", 2),
+    ("nfet", 3.155, 1.355, 4, "ABBA", 2),
+    ("pfet", 3.0, 1.355, 8, "ABBA/BAAB", 2),
+    ("pfet", 2.0, 1.19, 4, "ABBA", 2),
 ]
 
 # CASCODE MIRRORS: kind, w, l of the mirror fingers, wc, lc of the cascode fingers, ratio

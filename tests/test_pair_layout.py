@@ -69,3 +69,20 @@ def test_mirror_output_has_ratio_times_the_input_gate():
     assert sum(line.startswith("XM2_") for line in cell.devices) == 4 * sum(line.startswith("XM1_") for line in cell.devices)
     assert sum(line.startswith("XC2_") for line in cell.devices) == 4 * sum(line.startswith("XC1_") for line in cell.devices)
     assert not any(" m=" in line for line in cell.devices)
+
+
+@pytest.mark.parametrize("toward", ["left", "right"])
+@pytest.mark.parametrize("length", [0.15, 0.42, 1.19, 1.355, 2.99])
+def test_end_bar_metal_stops_at_its_inner_gate_edge(toward, length):
+    from borlap.devices import mos
+
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    cell = layout.create_cell("bar")
+    left, right = 1000, 1000 + round(length / tech.DBU)
+    met1 = mos.gate_bar(cell, left, right, 2000, "bottom", toward=toward)
+    if toward == "left":
+        assert met1.right <= right
+    else:
+        assert met1.left >= left
+    assert met1.width() * met1.height() * tech.DBU ** 2 >= tech.rule("m1.6")

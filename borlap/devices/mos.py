@@ -70,6 +70,8 @@ END = tech.nm("licon.11") + tech.nm("licon.1") + tech.nm("licon.5a")
 # and its met1 m1.2 from the source and drain met1.
 BAR_GAP = 230
 BAR_HEIGHT = tech.nm("licon.1") + 2 * tech.nm("licon.8a")
+# The most a bar's met1 reaches past its contacted poly: li past licon.8, then met1 past the mcon
+OVERHANG = tech.nm("li.5") - tech.nm("licon.8") + tech.nm("m1.5")
 
 
 def fingers_from(start, fingers, l_units):
@@ -134,16 +136,23 @@ def column(cell, box, draw=True):
 
 def gate_bar(cell, left, right, w_units, side, draw=True, toward=None):
     """Poly bar joining the gates above or below the diffusion, contacted to li and met1; returns the met1 bar.
-    A met1 bar short of the least area grows at both ends, or only toward "left" or "right"."""
+    A bar short of a contact grows at both ends, and a met1 bar short of the least area likewise.
+    An end bar of a row is drawn with toward "left" or "right", its outer side: it grows only that way,
+    and its met1 stops at the inner end of its gates, so that it keeps m1.2 from a neighbour one gate pitch away."""
     least = tech.nm("licon.1") + 2 * tech.nm("licon.8")
-    if right - left < least:
-        extra = geo.snap_up((least - (right - left) + 1) // 2)
+    inset = 0 if toward is None else OVERHANG
+    short = least + inset - (right - left)
+    if short > 0 and toward is None:
+        extra = geo.snap_up((short + 1) // 2)
         left, right = left - extra, right + extra
+    elif short > 0:
+        left, right = (left - geo.snap_up(short), right) if toward == "left" else (left, right + geo.snap_up(short))
     if side == "top":
         bar = db.Box(left, w_units + BAR_GAP, right, w_units + BAR_GAP + BAR_HEIGHT)
     else:
         bar = db.Box(left, -BAR_GAP - BAR_HEIGHT, right, -BAR_GAP)
-    contacts = geo.cut_array(cell, "licon", bar, tech.nm("licon.8"), tech.nm("licon.8a"), draw=draw)
+    room = db.Box(bar.left + (inset if toward == "right" else 0), bar.bottom, bar.right - (inset if toward == "left" else 0), bar.top)
+    contacts = geo.cut_array(cell, "licon", room, tech.nm("licon.8"), tech.nm("licon.8a"), draw=draw)
     li = geo.grow(contacts, tech.nm("li.5"), 0)
     mcons = geo.cut_array(cell, "mcon", li, 0, 0, draw=draw)
     met1 = geo.grow(mcons, tech.nm("m1.5"), tech.nm("m1.4"))

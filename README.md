@@ -50,9 +50,9 @@ A guard ring alone holds no device, and signoff's lvs refuses such a cell in an 
 
 ## Sign-off
 
-`signoff/prims.toml` lists the 91 cells of the sweep table in `borlap/sweep.py` (15 transmission gates, 13 rings of each kind, 4 deep n-well cells, 4 MiM units, 15 pairs, 14 mirrors and 13 capacitor arrays), the four reference benches and five faults. The faults are a cut n-to-p spacing in `tgate`, caught by drc, the deep n-well dropped from `isolated_nfet`, caught by lvs, a mirror with one output stack missing, caught by mirror_ratio, one capacitor group drawn 0.9% narrower than its schematic, which lvs allows and cap_ratio catches, and the two integrator gains of the behavioural model swapped, which `tests/test_loop_design.py` catches through the swing clip. The limits and corners are the locked copies in `signoff/*.limits.toml`.
+`signoff/prims.toml` lists the 95 cells of the sweep table in `borlap/sweep.py` (15 transmission gates, 13 rings of each kind, 4 deep n-well cells, 4 MiM units, 19 pairs, 14 mirrors and 13 capacitor arrays), the four reference benches and five faults. The faults are a cut n-to-p spacing in `tgate`, caught by drc, the deep n-well dropped from `isolated_nfet`, caught by lvs, a mirror with one output stack missing, caught by mirror_ratio, one capacitor group drawn 0.9% narrower than its schematic, which lvs allows and cap_ratio catches, and the two integrator gains of the behavioural model swapped, which `tests/test_loop_design.py` catches through the swing clip. The limits and corners are the locked copies in `signoff/*.limits.toml`.
 
-`signoff run signoff/prims.toml` ends in `SIGNOFF PASS`. drc, lvs and pex pass on all 91 cells and the five faults are caught. The reference rows read as follows on the extracted cells:
+`signoff run signoff/prims.toml` ends in `SIGNOFF PASS`. drc, lvs and pex pass on all 95 cells and the five faults are caught. The reference rows read as follows on the extracted cells:
 
 | Row | Cell | Limit | tt | ss | ff |
 |---|---|---|---|---|---|

@@ -21,6 +21,18 @@ The routing is made so that both halves see the same wire and the same cuts.
 - Three met2 straps cross the diffusion: DA above the middle, S in the middle and DB below, each 0.45 um from the next, with one via1 on every column of its net. All three span the same columns. They need a finger width of at least 0.93 um.
 - In two rows, the right-hand risers are the left-hand ones turned half a turn with A and B exchanged. DA and a tail riser on met3 are on the left, DB and a tail riser on the right, and the gate risers on met2 outside them.
 
+The dummy gates of a row end share their side with the other device's met1 bus, one gate pitch (0.28 um of poly) from the bus's end. A bar's met1 may reach 0.09 um past its poly (0.03 um of li past the licon's poly enclosure, then 0.06 um of met1 past the mcon), and it does when both cut arrays happen to fill their bars, which depends on the bar's length. With two dummies and two-finger groups the dummy bar and the outer group's bar have the same length, so both overhangs peak together and left 0.10 um of met1 at some lengths (l = 1.185 to 1.19 and 1.355 to 1.37 um at w 2 um). An end bar is therefore drawn with its contacts held back from its inner end, so its met1 stops at the poly and keeps at least 0.19 um from the bus at every length. The four failing sets are in the sweep.
+
+We checked the placement over every legal length once, outside CI, with signoff's drc alone:
+
+| Scan | Cells | Clean | Command |
+|---|---|---|---|
+| pfet pair, w 2 um, 4 fingers ABBA, l 0.15 to 2.0 um in 5 nm steps, 1, 2 and 3 dummies | 1,113 | 1,113 | `python -m borlap.scan pair_l` then `signoff run build/scan/pair_l/pair_l.toml --only drc` (696 s) |
+| nfet mirror, w 2 um, wc 2 um, lc 0.5 um, ratio 2, l 0.15 to 2.0 um | 371 | 371 | the same with `mirror_l` (165 s) |
+| nfet mirror, w 2 um, l 1 um, ratio 2, lc 0.15 to 2.0 um | 371 | 371 | the same with `mirror_lc` (154 s) |
+
+The mirror's dummy units sit in slots of their own, so their bars are at least 0.8 um of poly from the active bars, and the cause cannot reach them. The scans confirm it. The capacitor array has no poly bars and was not scanned.
+
 `tests/test_pair_layout.py` traces every labelled net of every swept pair with KLayout. DA and DB must have the same count of each cut and the same area on each wire layer, and so must GA and GB. The gate-area centroids of A and B must coincide within 5 nm. A planted extra via on DA is found by the same trace.
 
 ## Cascode mirror
