@@ -8,7 +8,7 @@ BASE_PYTHON := $(or $(KLAYOUT_PYTHON),python3)
 SITE := $(if $(KLAYOUT_PYTHON),--system-site-packages,)
 PYTEST_FLAGS ?= -q
 
-.PHONY: all env prims mod check test signoff-prims study clean
+.PHONY: all env prims mod-cells mod check test signoff-prims signoff-mod study clean
 
 all: mod
 
@@ -25,6 +25,20 @@ prims: env
 
 signoff-prims: prims
 	signoff run signoff/prims.toml
+
+# The OTA's layout and the views of the primitives it places, then its LVS netlist from xschem. xschem needs
+# a .xschem folder in HOME, and undo kept in memory where several runs start together.
+XSCHEM_RC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM_LVS := set undo_type memory; set top_is_subckt 1; set lvs_netlist 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/build/mod
+
+mod-cells: env
+	$(PYTHON) -m borlap.blocks.ota --out build/mod
+	mkdir -p $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEM_RC) --tcl '$(XSCHEM_LVS)' -o build/mod --netlist_filename ota.spice xschem/ota.sch
+	test -s build/mod/ota.spice
+
+signoff-mod: mod-cells
+	signoff run signoff/mod.toml
 
 test: env prims
 	$(PYTHON) -m pytest $(PYTEST_FLAGS)

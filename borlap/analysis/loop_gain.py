@@ -1,0 +1,149 @@
+"""Loop gain, open-loop gain and output swing of the ota bench, from the vectors its deck writes with wrdata."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+LEAST_GAIN_DB = 60.0  # the swing is where the incremental gain still holds this
+
+
+class BenchError(Exception):
+    pass
+
+
+def read_vectors(path, count):
+    """count vectors from a wrdata file: an x column and the vector's values for each, real or complex.
+    Returns (x, [vectors]); every vector must share the same x, which must rise."""
+    path = Path(path)
+    if not path.exists():
+        raise BenchError(f"{path} is missing")
+    if not path.read_text().strip():
+        raise BenchError(f"{path} holds no data")
+    try:
+        rows = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{path}: {error}") from None
+    width = rows.shape[1]
+    if width == 2 * count:
+        per = 2
+    elif width == 3 * count:
+        per = 3
+    else:
+        raise BenchError(f"{path} has {width} columns, not {2 * count} or {3 * count} for {count} vectors")
+    if not np.all(np.isfinite(rows)):
+        raise BenchError(f"{path} holds a value that is not a number")
+    x = rows[:, 0]
+    for index in range(count):
+        if not np.array_equal(rows[:, per * index], x):
+            raise BenchError(f"{path}: vector {index + 1} has another x column")
+    if len(x) < 2 or np.any(np.diff(x) <= 0):
+        raise BenchError(f"{path}: the x column does not rise")
+    vectors = [rows[:, per * index + 1] + (1j * rows[:, per * index + 2] if per == 3 else 0) for index in range(count)]
+    return x, vectors
+
+
+def middlebrook(vx, vy, iy):
+    """Loop gain T from a voltage injection between x (the driving side) and y, V(x) - V(y) = 1, giving vx and vy,
+    and a unit current injection into x with the probe shorted, iy of which flows on into y."""
+    tv = -vx / vy
+    ti = (1 - iy) / iy
+    return (tv * ti - 1) / (2 + tv + ti)
+
+
+def unity_crossing(frequency, gain):
+    """The highest frequency at which |gain| falls through 1, interpolated on log scales, and the interval it lies in."""
+    magnitude = np.abs(gain)
+    above = magnitude >= 1
+    falls = np.nonzero(above[:-1] & ~above[1:])[0]
+    if len(falls) == 0:
+        raise BenchError("the gain never falls through 1 in the swept range")
+    k = falls[-1]
+    fraction = -math.log(magnitude[k]) / (math.log(magnitude[k + 1]) - math.log(magnitude[k]))
+    crossing = math.exp(math.log(frequency[k]) + fraction * (math.log(frequency[k + 1]) - math.log(frequency[k])))
+    return crossing, k, fraction
+
+
+def phase_margin(frequency, loop):
+    """180 degrees plus the phase of the loop gain where it falls through 1, unwrapped from its lowest frequency,
+    where a negative feedback loop starts near 0 degrees. Returns (margin in degrees, crossing frequency)."""
+    start = math.degrees(np.angle(loop[0]))
+    if abs(start) > 45:
+        raise BenchError(f"the loop gain starts at {start:.1f} degrees, not near 0: the loop is not a negative feedback loop")
+    crossing, k, fraction = unity_crossing(frequency, loop)
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    return 180 + phase[k] + fraction * (phase[k + 1] - phase[k]), crossing
+
+
+def swing(gate, output, least_db=LEAST_GAIN_DB):
+    """The largest output excursion per side, from balance either way, over which the incremental gain d(output)/d(gate)
+    stays at least least_db; the smaller of the two directions. gate and output are differential, from a dc sweep."""
+    gate, output = np.asarray(gate, float), np.asarray(output, float)
+    if len(gate) < 3 or len(gate) != len(output):
+        raise BenchError("the swing sweep needs at least three points of gate and output")
+    if output.min() >= 0 or output.max() <= 0:
+        raise BenchError("the output never passes through balance in the swing sweep")
+    order = np.argsort(output)
+    gate, output = gate[order], output[order]
+    if np.any(np.diff(gate) == 0):
+        raise BenchError("two points of the swing sweep have the same gate voltage")
+    incremental = np.gradient(output, gate)
+    holds = np.abs(incremental) >= 10 ** (least_db / 20)
+    middle = int(np.argmin(np.abs(output)))
+    if not holds[middle]:
+        raise BenchError(f"the gain at balance is {20 * math.log10(abs(incremental[middle])):.1f} dB, under {least_db:g} dB")
+    low = middle
+    while low > 0 and holds[low - 1]:
+        low -= 1
+    high = middle
+    while high < len(holds) - 1 and holds[high + 1]:
+        high += 1
+    if low == 0 or high == len(holds) - 1:
+        raise BenchError("the gain holds to the end of the swing sweep; widen the sweep")
+    return min(-output[low], output[high]) / 2
+
+
+def figures(folder):
+    """{name: value} of the ota bench from the files in folder."""
+    folder = Path(folder)
+    frequency, (vx, vy, vout) = read_vectors(folder / "dm_v.txt", 3)
+    current_frequency, (iy,) = read_vectors(folder / "dm_i.txt", 1)
+    if not np.array_equal(frequency, current_frequency):
+        raise BenchError("the two differential runs have different frequencies")
+    # Both probes inject, so the differential current is twice that of one side
+    loop = middlebrook(vx, vy, iy / 2)
+    open_loop = vout / vy
+    pm, crossing = phase_margin(frequency, loop)
+    ugbw, _, _ = unity_crossing(frequency, open_loop)
+    found = {"gain_db": 20 * math.log10(abs(open_loop[0])), "ugbw_mhz": ugbw / 1e6, "pm_deg": pm, "loop_crossing_mhz": crossing / 1e6}
+
+    frequency_cm, (vx, vy) = read_vectors(folder / "cm_v.txt", 2)
+    current_cm, (iy,) = read_vectors(folder / "cm_i.txt", 1)
+    if not np.array_equal(frequency_cm, current_cm):
+        raise BenchError("the two common-mode runs have different frequencies")
+    pm_cm, crossing_cm = phase_margin(frequency_cm, middlebrook(vx, vy, iy))
+    found.update({"cmfb_pm_deg": pm_cm, "cmfb_crossing_mhz": crossing_cm / 1e6})
+
+    _, (gate, output) = read_vectors(folder / "swing.txt", 2)
+    found["swing_v"] = swing(gate.real, output.real)
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"), help="the run folder (default $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    if not args.folder:
+        print("ota post: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        found = figures(args.folder)
+    except BenchError as error:
+        print(f"ota post: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
