@@ -47,11 +47,11 @@ test: env prims
 study: env
 	$(PYTHON) -m borlap.model.study > doc/loop_study.md
 
-# The modulator does not exist yet: sign off what exists and print what is pending.
-mod: signoff-prims
+# The modulator is not whole yet: sign off what exists and print what is pending.
+mod: signoff-prims signoff-mod
 	@echo "pending:"; cat signoff/pending
 
-check: signoff-prims test
+check: signoff-prims signoff-mod test
 
 clean:
 	rm -rf build

@@ -11,7 +11,7 @@ The tables name the parts of the work as follows, in the order they are done:
 - issue 2: device generators, transmission gate, guard rings, deep n-well test cell and sign-off of the primitive sweeps (landed)
 - issue 3: common-centroid pair, cascode mirror and unit-capacitor array, with the reference rows pair_offset, mirror_ratio and cap_ratio (landed)
 - issue 4: behavioural model with kT/C noise and the swing clip, spectrum analysis, psrr estimator and coefficient study (landed)
-- issue 5: OTA schematic and layout with the rows ota_gain, ota_ugbw and ota_pm, the halved-Miller fault and the timing of an integrator slice
+- issue 5: OTA schematic and layout with the rows ota_gain, ota_ugbw and ota_pm, the halved-Miller fault and the timing of an integrator slice (landed)
 - issue 9: tgate_ron on the modulator's DAC gate, and the rows DR13 to DR20 of this review (landed)
 - issue 10: bootstrapped sampling switch on its deep n-well island, the Cd2 plate short and the Cs2 return to VCMO, with the switch bench
 - issue 11: clock generator, comparator, DAC gating and DOUT timing
@@ -46,13 +46,13 @@ Findings of the first review
      - A PMOS pair at VCMI = 0.45 V leaves the tail no headroom at ss, -40 C, 1.62 V, and at the locked ss corner the tail keeps 0.17 V, less than a cascode mirror needs. A PMOS comparator input at VDDA/2 is worse.
      - VCMI about 0.25 V, set by a replica bias from ss, -40 C, 1.62 V with a simple tail. NMOS-input regenerative comparator.
      - OTA operating-point rows at every corner (issue 5) and at the crossings (noise part). The comparator comes with issue 11.
-     - open
+     - OTA part closed: a replica of the input pair sets VCMI so that the tail keeps 0.25 to 0.35 V at every corner and at ss, -40 C, 1.62 V and ff, 85 C, 1.62 V. VCMI is 0.19 to 0.51 V at the corners and 0.12 V at ss, -40 C, because a fixed 0.25 V would leave the tail 0.14 V there (note OTA). Comparator open (issue 11).
    * - DR3
      - serious
      - With the SC CMFB inside ota, .op leaves the output common mode at a leakage-set point (250 mV off for a 10% current imbalance), so gain, UGBW and PM are read where the modulator never operates.
      - The SC CMFB moves into the integrator and drives a CMFB pin of ota. The ota bench closes the common-mode loop with its continuous equivalent (each switched capacitor as 1/(fs C)) and large resistors across Ci1.
      - ota bench with the continuous CMFB and the cmfb_pm_deg figure (issue 5). Common-mode step on the real CMFB in the integrator bench (integrator part).
-     - open
+     - bench closed: the ota bench closes the common-mode loop through the continuous equivalent and reads the output common mode within 4 mV of VCMO, and the project row ota_cmfb_pm reads 55.2 to 58.4 degrees (``signoff run signoff/mod.toml``). Real CMFB open, pending (mod:spec:cm_recovery).
    * - DR4
      - serious
      - With 1.5 mV of offset the component near fs/2 leaks into the 10 kHz bin, and a true rejection of 62 dB reads as 22 to 42 dB. A tone-off floor at zero offset does not show it.
@@ -76,7 +76,7 @@ Findings of the first review
      - With the nulling zero placed on p2, halving Cc also doubles the zero, so the phase margin stays above 55 degrees and the halved-Miller fault escapes.
      - Rz near 1/gm2 from a triode nfet biased by a second-stage replica (PM about 67 degrees, about 50 with Cc/2). PM with Cc/2 is computed at all three corners before the compensation is frozen. If the fault still passes it stays listed as a miss.
      - PM with Cc/2 at three corners and the halved-Miller fault entry on ota_pm (issue 5).
-     - open
+     - closed: with Rz x gm2 of 1.4 to 1.6 the margin was 57 to 60 degrees on the schematic, too close to the row, so Rz x gm2 is 2.3 to 2.6. Cc/2 still takes the margin to 38 to 41 degrees on the schematic and 31 to 45 degrees on the extracted cell, and the fault ota_half_miller is caught at all three corners (note OTA).
    * - DR8
      - serious
      - Swapping the integrator gains (g1 = 1/2, a2 = 1/4) leaves the bitstream of an unclipped loop unchanged, while v1 rises to 1.33 x VDDA.
@@ -88,7 +88,7 @@ Findings of the first review
      - About 250 transistors at about 0.2 s per period put CI at about 280 CPU minutes, which is about 140 minutes on two cores. That is over the 60-minute budget and CI's hard limit.
      - The cost per period is measured on an integrator slice and on sdm2. sdm2 stays at or below 200 transistors, and the psrr bench carries no trnoise. The open-unit fault moves to a typical corner if needed. CI prints its total and the two-core projection.
      - Integrator slice timing (issue 5). Transistor budgets of the switches (issue 10) and of the clock generator and comparator (issue 11). Transistor count, measured CI time table and printed total (sdm2 part).
-     - open
+     - open: the slice of the extracted OTA with the first integrator's switches and capacitors, 117 transistors, costs 0.335 s per period with ngspice's defaults and 0.273 s with the plan's faster options, 2.9 and 2.3 ms per transistor and period, 2.5 to 3 times the plan's figure (note OTA). The CI table is rebuilt in the sdm2 part.
    * - DR10
      - moderate
      - Ideal SQNR at -6 dBFS is 84 dB on records of 2^18 samples, not 87 dB. The 87 dB came from one 16,384-sample record with a symmetric Hann window.
@@ -100,7 +100,7 @@ Findings of the first review
      - The Tian probe reads T = beta A with beta = 0.77, so an OTA that meets 60 MHz shows 41 to 46 MHz and fails the 50 MHz row.
      - ugbw_mhz is taken from open-loop A with the integrator load attached (open-loop AC, or T/beta with beta from the extracted capacitors). pm_deg is read from T.
      - ota_ugbw and ota_pm rows (issue 5).
-     - open
+     - closed: ugbw_mhz is the unity-gain frequency of the OTA's own gain, output over the gate voltage in the loaded loop, and pm_deg is read from T of a Middlebrook probe at the gates; 61.6 to 94.4 MHz and 59.6 to 73.3 degrees on the extracted cell
    * - DR12
      - moderate
      - A sinc3 of decimation M has 3(M - 1) + 1 taps, so 64 warm-up samples are too few for M = 64, which reads a perfect design as 27 dB of rejection.
@@ -137,48 +137,48 @@ DR13 came from the tgate bench of issue 2. DR14 to DR17 were found by reading th
      - A bootstrapped switch passing 0.9 V at 1.8 V needs 2.7 V on its gate, carried by a pfet whose body must follow the boosted node. In an n-well joined to the deep n-well at VDDA, that pfet's source junction is forward biased by about 0.9 V. It clamps the gate near 2.5 V and injects into the parasitic pnp every period, which the MOS model does not show.
      - Each boosted pfet sits in an n-well over a small deep n-well of its own, tied to its boosted node, with its own n-well ring and p-tap ring, at least 6.3 um (dnwell.3) from every other deep n-well.
      - Island primitive in the sweep, switch bench with the island and the gate-oxide stress rows (issue 10). Isolation check over every deep n-well and ring, rows rings_closed and dnw_encloses (sdm2 part).
-     - open, pending (mod:review:case1_bootstrap_well)
+     - open, pending (mod:spec:dnw_encloses)
    * - DR15
      - serious
      - Resetting the left plates of Cd2 to VSSA in phi1 steps their common mode by VDDA/2 each period. The second OTA's virtual grounds then settle at VCMI + Cd2/(Cs2 + Cd2) x VDDA/2, which is 0.25 + (0.1/0.3) x 0.81 = 0.52 V at 1.62 V. At ss and -40 C the input pair needs 1.08 V, which leaves the tail about 0.02 V. Only that crossing shows it.
      - The two left plates of Cd2 are shorted to each other in phi1, and the left plates of Cs2 return to VCMO in phi2 (DR18), both through transmission gates, so no left plate changes its common mode between the phases and no bootstrapped VCMO switch is needed.
      - Plate-short and VCMO gates sized for RC below T/10 at ss, -40 C, 1.62 V (issue 10). The integrator bench prints the second OTA's input common mode at every corner (integrator part) and at the crossings (noise part).
-     - open, pending (mod:review:case2_cd2_common_mode)
+     - open, pending (mod:spec:in2_cm_dev)
    * - DR16
      - serious
      - A transient has no device noise unless sources are added, and the sndr bench carried only kT/C sources. With 49 uV of OTA flicker noise instead of 14 uV, the true SNDR at -6 dBFS is about 79.5 dB while the bench reads about 83 dB and passes the 80 dB stretch row.
      - The ota bench runs .noise on the extracted OTA at each corner and prints its thermal density, flicker coefficient and in-band noise. The sndr bench adds that noise as a trnoise source at the first OTA's input.
      - .noise in the ota bench (issue 5). OTA trnoise source in the sndr bench (sdm2 part, noise part).
-     - open, pending (mod:review:case3_ota_noise)
+     - ota bench closed: it prints the input-referred density at 1 kHz and 1 MHz and the noise from 10 Hz to 40 kHz at each corner (19.0 to 22.2 uV, mostly flicker). Source in the sndr bench open, pending (mod:spec:sndr).
    * - DR17
      - moderate
      - DOUT timing was given against phi1, which the user cannot see. Comparator delay depends on v2 (up to 20 ns), so a user capturing on the wrong edge takes a mix of new and old bits, which ruins the noise shaping, while every row still passes because the benches read DOUT at a time of their own.
      - phi1 follows CLK high, and DOUT is captured on the falling edge of CLK. Every bench reads DOUT at that edge.
      - DOUT setup and hold against the falling edge of CLK into 100 fF at every corner, in the clock generator bench (issue 11). Benches reading DOUT at that edge (sdm2 part).
-     - open, pending (mod:review:case4_dout_timing)
+     - open, pending (mod:spec:sndr), until issue 11 adds the DOUT rows
    * - DR18
      - moderate
      - With Cd2 and Cs2 both on floating plate shorts, neither carries common-mode charge. The second OTA's input common mode is then restored only through the 3 to 15 fF on each shorted node, with a time constant of 21 to 78 periods, and is still 48 to 165 mV high when the 4,096-sample record starts after a start-up.
      - The left plates of Cs2 return to VCMO in phi2. The common mode of v1 is VCMO, so this brings no step, and Cs2 pins the inputs to VCMI with a time constant of about 2.5 periods. The Cd2 short stays.
      - Integrator bench: recovery of the second OTA's input common mode to within 10 mV of VCMI inside the 100 warm-up periods, from a start with the CMFB control at a rail (integrator part).
-     - open, pending (mod:review:case2_cd2_common_mode)
+     - open, pending (mod:spec:cm_recovery, mod:spec:in2_cm_dev)
    * - DR19
      - moderate
      - The sndr bench now carries the OTA's noise and the model only kT/C. With 49 uV of flicker noise the bench reads about 79.5 dB and the model 83.1 dB, so an exact model fails the 3 dB comparison.
      - The model reads the OTA's thermal density and flicker coefficient at each corner from the ota bench and adds the same input-referred noise.
      - Noise inputs of the model (issue 4, with the ota bench figures of issue 5). Model comparison (comparison part).
-     - open, pending (borlap:model): the model takes the OTA's white and flicker noise as inputs (issue 4), and reading them from the ota bench waits for issue 5
+     - open, pending (borlap:model): the model takes the OTA's white and flicker noise as inputs (issue 4) and the ota bench prints them (issue 5); reading them into the model is open
    * - DR20
      - moderate
      - The OTA's white noise is sampled over the closed-loop noise bandwidth of about 72 MHz, and a trnoise step of T/4 carries about 20 MHz. Sized from the density, the bench reads the white part 3.6 to 7 times low in power, and a design with twice the planned thermal density reads about 1.4 dB better than it is.
      - The OTA's white part is sized like the kT/C sources, by matching the variance at the sampling instants in a transient of the static case at the sndr bench's noise step.
      - Sizing runs of the noise sources (noise part).
-     - open, pending (mod:review:case3_ota_noise): the sizing rule and its static case exist for kT/C (issue 4, note kT/C noise in the transient benches), and the OTA's white part waits for the ota bench
+     - open, pending (mod:spec:sndr): the sizing rule and its static case exist for kT/C (issue 4, note kT/C noise in the transient benches), and the ota bench prints the OTA's white density (issue 5)
 
 Cases of the second review
 --------------------------
 
-Issue 7 raised four cases, each of which held for the plan as then written. They are now entries of the table above, and their pending keys stay as issue 7 named them.
+Issue 7 raised four cases, each of which held for the plan as then written. They are now entries of the table above. Their pending keys were mod:review:case1 to case4 until the modulator's configuration existed, and signoff takes only a check of a configuration there, so they now stand under the rows that will cover them.
 
 .. list-table::
    :header-rows: 1
@@ -191,19 +191,19 @@ Issue 7 raised four cases, each of which held for the plan as then written. They
    * - 1
      - The boosted pfet of a bootstrapped switch cannot sit in an n-well at VDDA.
      - DR14
-     - mod:review:case1_bootstrap_well
+     - mod:spec:dnw_encloses, mod:spec:rings_closed
    * - 2
      - Resetting Cd2 to VSSA lifts the second OTA's input common mode to about 0.52 V at 1.62 V.
      - DR15, with DR18
-     - mod:review:case2_cd2_common_mode
+     - mod:spec:in2_cm_dev, mod:spec:cm_recovery
    * - 3
      - No bench includes OTA noise.
      - DR16, with DR20
-     - mod:review:case3_ota_noise
+     - mod:spec:sndr
    * - 4
      - DOUT timing is stated against an internal phase.
      - DR17
-     - mod:review:case4_dout_timing
+     - mod:spec:sndr, until issue 11 adds the DOUT rows
 
 The rule first written for case 2 reset Cd2 to VCMO and returned Cs2 to VCMO through bootstrapped switches. DR15 and DR18 replace it with the Cd2 plate short and the Cs2 return to VCMO, both through transmission gates, because these switches carry only charge that enters after the first integrator.
 
@@ -215,7 +215,7 @@ Notes on the plan
 These came up while the tables were written. They change no limit.
 
 - The supply-rejection budget first gave 20 log(2/eps) as about 51 dB at a 3-sigma eps of 0.9%. The expression gives 47 dB there, and 51 dB would need eps of about 0.56%. The plan now gives 47 dB. The conclusion of DR5 only gets stronger, and the psrr bench is driven from VCM as planned.
-- The locked limits hold no row for the psrr floor of DR4 or for the CMFB phase margin of DR3. They will be rows of the project's own modulator configuration.
+- The locked limits hold no row for the psrr floor of DR4 or for the CMFB phase margin of DR3. The CMFB margin is now the project row ota_cmfb_pm (at least 45 degrees), and the floor will be a project row of the sdm2 part.
 - The input pair of about 50 um2 per device reads 1.219 mV on its extracted cell with signoff's 30 seeds, over the 1.2 mV of pair_offset. By hand it is 1.171 mV, and a sigma from 30 samples scatters by about 13%. The OTA's pair is therefore 70 um2 per device (w 8.75 um, 8 fingers, l 1 um), which reads 1.139 mV (issue 3, note Input pair offset). Its gate capacitance of about 290 fF per device, against 214 fF, lowers the first integrator's feedback factor from about 0.72 to 0.69 and lengthens the closed-loop time constant by about 4%. The OTA issue settles with that pair.
 - The 1:4 capacitor array of 0.35 pF units with one dummy ring takes 0.0107 mm2, because every unit sits in its own shield cage. The plan gives about 0.011 mm2 for all the arrays, so the area budget is read again when the integrators are laid out (integrator part).
 - The coefficient study (note Behavioural loop model) keeps the plan's coefficients but finds that v1 peaks at 0.552 V per side at -6 dBFS and 1.62 V, and a clip at 0.55 V costs 0.6 dB. The OTA must give at least 0.56 V per side, so its target is 0.6 V per side with gain above 60 dB, not 0.55 V. At 0.6 V the open-unit fault still reads 41.9 dB against the 74 dB row.
@@ -223,3 +223,5 @@ These came up while the tables were written. They change no limit.
 - In the noise-free loop an offset near 1 or 2 mV puts an idle tone close to 10 kHz, and the psrr estimator then reads up to 2 dB away from the true rejection. The psrr bench carries no trnoise, so its readings share this error at such offsets. At 1.5 and 5.7 mV the error is below 0.4 dB.
 - The idle figure reads 3.8 dB median and above 6 dB in 23 of 200 records of tone-free shaped noise, so the 6 dB stretch limit of idle_tones sits inside the figure's own scatter on 4,096 samples.
 - The .noise integral of the DAC gate charging Cs1 is 0.80 to 0.82 of kT/C at the three corners, because the kit's channel noise at zero Vds is short of 4kT/R by that factor. The sndr bench will size its kT/C sources for kT/C itself, as the behavioural model does. trnoise draws new values on every run whatever the seed, while trrandom repeats under signoff's `.option seed`. The specification asks for trnoise, so sndr_db will move between runs as the plan expects.
+- The OTA (issue 5) departs from the plan in these points, each with its reason in the note OTA. The IBIAS pin of the OTA is a pfet diode, so refs sinks the OTA's 3.75 uA from it, and the pin sits at 0.40 V at ss, -40 C, 1.62 V, which is the compliance refs must meet. No pfet cascode fits under 1.62 V with source-gate voltages of 1.1 to 1.25 V, so the OTA's pfet sources are simple mirrors and the bias path's cascodes are refs' nfets. VCMI follows the input pair's source-gate voltage (0.12 to 0.51 V) instead of sitting at 0.25 V. Rz x gm2 is 2.3 to 2.6 instead of about 1 (DR7). The OTA draws 125 to 131 uA against the 115 uA of the power budget, which at two OTAs adds about 60 uW at tt.
+- The OTA's in-band input noise is 19 to 22 uV from 10 Hz to 40 kHz, mostly flicker, against the 14 uV of flicker the noise budget holds. The sndr bench will carry it (DR16).

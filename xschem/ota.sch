@@ -35,14 +35,14 @@ C {lab_pin.sym} 440 -420 0 0 {name=l15 sig_type=std_logic lab=x1a}
 C {lab_pin.sym} 440 -400 0 0 {name=l16 sig_type=std_logic lab=x1b}
 C {lab_pin.sym} 440 -380 0 0 {name=l17 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 540 -330 0 0 {name=l18 sig_type=std_logic lab=VSSA}
-C {diff_pair_pfet_w5p0_l0p5_f4_abba.sym} 860 -400 0 0 {name=XFX}
+C {diff_pair_pfet_w10p0_l1p0_f4_abba.sym} 860 -400 0 0 {name=XFX}
 C {lab_pin.sym} 960 -410 0 1 {name=l19 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 960 -390 0 1 {name=l20 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 760 -420 0 0 {name=l21 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 760 -400 0 0 {name=l22 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 760 -380 0 0 {name=l23 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 860 -330 0 0 {name=l24 sig_type=std_logic lab=VDDA}
-C {diff_pair_pfet_w5p0_l0p5_f4_abba.sym} 1180 -400 0 0 {name=XCM}
+C {diff_pair_pfet_w10p0_l1p0_f4_abba.sym} 1180 -400 0 0 {name=XCM}
 C {lab_pin.sym} 1280 -410 0 1 {name=l25 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1280 -390 0 1 {name=l26 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1080 -420 0 0 {name=l27 sig_type=std_logic lab=CMFB}
@@ -84,12 +84,12 @@ C {lab_pin.sym} 1120 -130 0 1 {name=l55 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1080 -100 0 0 {name=l56 sig_type=std_logic lab=VCMI}
 C {lab_pin.sym} 1120 -70 0 1 {name=l57 sig_type=std_logic lab=sr}
 C {lab_pin.sym} 1120 -100 0 1 {name=l58 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -100 0 0 {name=M6R L=0.5 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -100 0 0 {name=M6R L=1 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 -130 0 1 {name=l59 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1280 -100 0 0 {name=l60 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 1320 -70 0 1 {name=l61 sig_type=std_logic lab=VBCM}
 C {lab_pin.sym} 1320 -100 0 1 {name=l62 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -100 0 0 {name=M7R L=0.5 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -100 0 0 {name=M7R L=1 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -130 0 1 {name=l63 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1480 -100 0 0 {name=l64 sig_type=std_logic lab=VBCM}
 C {lab_pin.sym} 1520 -70 0 1 {name=l65 sig_type=std_logic lab=VBCM}

@@ -22,7 +22,7 @@ PORTS = ["VDDA", "VSSA", "INP", "INN", "OUTP", "OUTN", "CMFB", "VBCM", "VCMI", "
 INPUT = dict(kind="pfet", w=8.75, l=1.0, fingers=8, pattern="ABBA/BAAB")  # the signed-off pair_offset cell
 LOAD = dict(kind="nfet", w=3.5, l=2.0, fingers=4, pattern="ABBA")
 SINK = dict(kind="nfet", w=5.0, l=0.5, fingers=4, pattern="ABBA")
-SOURCE = dict(kind="pfet", w=5.0, l=0.5, fingers=4, pattern="ABBA")  # fixed half on IBIAS, CMFB half on CMFB
+SOURCE = dict(kind="pfet", w=10.0, l=1.0, fingers=4, pattern="ABBA")  # fixed half on IBIAS, CMFB half on CMFB
 MILLER = 13.6  # side of each Miller capacitor's plate, about 0.38 pF
 
 # SINGLE DEVICES: every replica is one finger of the device it copies
@@ -34,8 +34,8 @@ PMOS = [
     Device("MIR", "pfet", 8.75, 1.0, 2, "gr", "VSSA", "sr2"),
     Device("MPR", "pfet", 8.75, 1.0, 2, "VCMI", "VCMI", "sr"),
     Device("MH", "pfet", 0.42, 1.0, 1, "sr", "VCMI", "VDDA"),
-    Device("M6R", "pfet", 5.0, 0.5, 1, "VBCM", "IBIAS", "VDDA"),
-    Device("M7R", "pfet", 5.0, 0.5, 1, "VBCM", "VBCM", "VDDA"),
+    Device("M6R", "pfet", 10.0, 1.0, 1, "VBCM", "IBIAS", "VDDA"),
+    Device("M7R", "pfet", 10.0, 1.0, 1, "VBCM", "VBCM", "VDDA"),
 ]
 NMOS = [
     Device("M3R", "nfet", 3.5, 2.0, 1, "gr", "gr", "VSSA"),

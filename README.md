@@ -2,7 +2,7 @@
 
 BORLAP is a Python library of SKY130 layout primitives and the analog blocks built from them. Every cell is drawn with klayout.db on our own device generators and comes with a SPICE subcircuit written from its parameters and an xschem 3.4 symbol. The library is being proved on sdm2, a fully differential, second-order, 1-bit switched-capacitor delta-sigma modulator (40 kHz band, OSR 128, fs 10.24 MHz, 1.8 V) for sensor read-out beside noisy digital logic.
 
-The device generators, the transmission gate, the guard rings, a deep n-well test cell, the common-centroid differential pair, the cascode mirror and the unit-capacitor array exist now, with a behavioural model of the modulator's loop and the spectrum, supply-rejection and idle-tone estimators that its benches will use. The modulator's blocks do not exist yet; `signoff/pending` lists every row and cell of the specification that is not built or not met.
+The device generators, the transmission gate, the guard rings, a deep n-well test cell, the common-centroid differential pair, the cascode mirror and the unit-capacitor array exist now, with a behavioural model of the modulator's loop and the spectrum, supply-rejection and idle-tone estimators that its benches will use. The first block of the modulator, its OTA, is drawn and signed off. The other blocks do not exist yet; `signoff/pending` lists every row and cell of the specification that is not built or not met.
 
 ## Tools
 
@@ -22,9 +22,9 @@ klayout is taken from `$PYTHON_EXE` where that interpreter has it, otherwise fro
 On a fresh machine:
 
     make mod      # builds everything that exists, signs it off, prints what is pending
-    make check    # what CI runs: the primitive sign-off and the tests
+    make check    # what CI runs: both sign-off configurations and the tests
 
-`make prims` writes the sweep cells to `build/prims/<name>.gds|.spice|.sym`, and `make study` rewrites the loop study tables in `doc` (about a minute). `.ci/run` runs `make check` with an empty HOME and prints `signoff/pending`.
+`make prims` writes the sweep cells to `build/prims/<name>.gds|.spice|.sym`. `make mod-cells` writes the OTA's layout and the views of the primitives it places to `build/mod`, and netlists `xschem/ota.sch` there with xschem as the OTA's LVS reference. `make study` rewrites the loop study tables in `doc` (about a minute). `.ci/run` runs `make check` with an empty HOME and prints `signoff/pending`.
 
 ## Primitives
 
@@ -64,6 +64,33 @@ A guard ring alone holds no device, and signoff's lvs refuses such a cell in an 
 signoff draws mismatch at the typical corner only. Two cells first planned stay in the sweep as drawn and signed-off cells. The DAC gate with wp 2 um reads 2817 ohm at ss (note Transmission gate on-resistance). The pair of about 50 um2 per device (w 6.25 um) reads 1.219 mV on its extracted cell, over the limit, so the OTA's pair is 70 um2 per device (note Input pair offset). The notes Cascode mirror ratio and Capacitor ratio give the other two benches and their hand comparisons.
 
 Time to generate a reference cell and sign it off as one whole process, as the median of five runs of `benches/time_signoff.sh` on an 8-core machine: the DAC tgate (drc, lvs, pex and tgate_ron at three corners) 4.9 s (4.5 to 5.9 s), and the OTA's input pair diff_pair_pfet_w8p75_l1p0_f8_abba_baab (drc, lvs, pex and pair_offset over 30 samples) 5.7 s (5.3 to 6.2 s). Three such sets, run one after another on the quiet machine, gave medians of 4.9 to 5.9 s for the tgate and 4.5 to 6.5 s for the pair, so a single figure is good to about 20%.
+
+## OTA
+
+`ota` is the modulator's fully differential two-stage Miller OTA, drawn by `borlap/blocks/ota.py` from its schematic `xschem/ota.sch`. Its input pair is the signed-off 70 um2 pair, the first stage has a local common-mode feedback, and the second stage's pfet source is split into a half on the bias and a half on the CMFB pin that the integrator's switched-capacitor CMFB drives. Replicas give VBCM, the CMFB pin voltage at which the output sits at VCMO, and VCMI, the input common mode that leaves the tail its headroom. Each side has a MiM Miller capacitor of 0.378 pF with a triode nfet as nulling resistor, biased from a replica so that Rz x gm2 follows the corners (2.3 to 2.6). The OTA draws 125 to 131 uA and takes 3.75 uA out of its IBIAS pin.
+
+| Port | Function |
+|---|---|
+| VDDA, VSSA | supply |
+| INP, INN | input, common mode at VCMI |
+| OUTP, OUTN | output |
+| CMFB | gate of the CMFB half of the second-stage source |
+| VBCM, VCMI | replica outputs, no DC load |
+| IBIAS | 3.75 uA drawn out of the pin, which sits 0.40 to 0.78 V above VSSA |
+
+The layout puts the pfet cells in a row above a channel of met2 tracks, one for each net, and the nfet cells below it; every pin reaches its track by a straight met3 riser (`borlap/blocks/route.py`). The pairs are `diff_pair` cells, and the single devices sit in one ring for each kind (`borlap/blocks/place.py`).
+
+`signoff/mod.toml` signs the OTA off in the modulator's configuration with the locked limits of `signoff/mod.limits.toml`. `benches/ota.sp` loads it as the first integrator does, closes the common-mode loop through the continuous equivalent of the switched-capacitor CMFB, and runs a Middlebrook probe at the gates. Its post script (`borlap/analysis/loop_gain.py`) reads the loop gain, the OTA's own gain and the dc sweep. `signoff run signoff/mod.toml` ends in `SIGNOFF OPEN`: drc, lvs and pex pass on `ota`, its rows pass, the halved-Miller fault is caught, and every open item is a row of the modulator or its integrators that is not built yet, each in `signoff/pending`.
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| ota_gain | 60 dB | 72.4 | 72.8 | 72.4 |
+| ota_ugbw | 50 MHz | 72.0 | 61.6 | 94.4 |
+| ota_pm | 55 deg | 65.2 | 73.3 | 59.6 |
+| ota_cmfb_pm (project) | 45 deg | 57.9 | 55.2 | 58.4 |
+| ota_swing (project) | 0.6 V per side | 0.728 | 0.628 | 0.847 |
+
+The note OTA gives the sizing by hand, the margins with Cc and with Cc/2 before the compensation was frozen, the runs at ss, -40 C, 1.62 V and ff, 85 C, 1.62 V, where every row holds, the headroom of every device and the cost per period of a clocked integrator slice (0.27 to 0.34 s for 117 transistors, `benches/ota_slice.py`).
 
 ## Behavioural model and estimators
 
