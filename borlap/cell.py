@@ -31,14 +31,20 @@ class Cell:
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
         paths = {suffix: folder / f"{self.name}.{suffix}" for suffix in ("gds", "spice", "sym")}
-        options = db.SaveLayoutOptions()
-        options.select_cell(self.top.cell_index())
-        options.write_context_info = False
-        options.gds2_write_timestamps = False
-        self.layout.write(str(paths["gds"]), options)
+        write_gds(self.layout, self.top, paths["gds"])
         paths["spice"].write_text(self.spice)
         paths["sym"].write_text(self.symbol)
         return paths
+
+
+def write_gds(layout, top, path):
+    """top and what it holds, without context information or a time stamp, so the same layout gives the same bytes."""
+    options = db.SaveLayoutOptions()
+    options.select_cell(top.cell_index())
+    options.write_context_info = False
+    options.gds2_write_timestamps = False
+    layout.write(str(path), options)
+    return path
 
 
 def new_layout():

@@ -5,6 +5,7 @@ import pytest
 
 from borlap.analysis import loop_gain
 from borlap.analysis.loop_gain import BenchError
+from borlap.analysis.wrdata import RecordError
 from ngspice_run import run_ngspice
 
 FREQUENCY = np.logspace(0, 10, 401)
@@ -96,30 +97,30 @@ def write_vectors(path, x, vectors):
 def test_reader_takes_complex_triples(tmp_path):
     x = np.array([1.0, 10.0, 100.0])
     write_vectors(tmp_path / "v.txt", x, [x * (1 + 2j), x * 3j])
-    found_x, (first, second) = loop_gain.read_vectors(tmp_path / "v.txt", 2)
+    found_x, (first, second) = loop_gain.read_ac(tmp_path / "v.txt", ["a", "b"])
     assert np.array_equal(found_x, x) and np.allclose(first, x * (1 + 2j)) and np.allclose(second, x * 3j)
 
 
 @pytest.mark.parametrize("text, count, message", [
-    (None, 1, "missing"),
-    ("", 1, "no data"),
-    ("1 2 3\n10 nan 4\n", 1, "not a number"),
-    ("1 2 3\n10 abc 4\n", 1, "could not convert"),
-    ("1 2 3 4\n10 2 3 4\n", 1, "columns"),
-    ("10 2 3\n1 2 3\n", 1, "does not rise"),
-    ("1 2 3 1 4 5\n10 2 3 11 4 5\n", 2, "another x column"),
+    (None, 1, "no such record"),
+    ("", 1, "fewer than two"),
+    ("1 2 3\n10 nan 4\n", 1, "not finite"),
+    ("1 2 3\n10 abc 4\n", 1, "not a number"),
+    ("1 2 3 4\n10 2 3 4\n", 1, "4 fields, expected 3"),
+    ("10 2 3\n1 2 3\n", 1, "does not increase"),
+    ("1 2 3 1 4 5\n10 2 3 11 4 5\n", 2, "different time points"),
 ])
 def test_reader_refuses_a_bad_file(tmp_path, text, count, message):
     path = tmp_path / "v.txt"
     if text is not None:
         path.write_text(text)
-    with pytest.raises(BenchError, match=message):
-        loop_gain.read_vectors(path, count)
+    with pytest.raises(RecordError, match=message):
+        loop_gain.read_ac(path, ["a", "b"][:count])
 
 
 def test_main_fails_on_a_missing_run(tmp_path, capsys):
     assert loop_gain.main([str(tmp_path)]) == 1
-    assert "dm_v.txt is missing" in capsys.readouterr().err
+    assert "dm_v.txt: no such record" in capsys.readouterr().err
 
 
 # A loop with a driver of finite output impedance, broken at its load: T = 2 gm Z(o) Zl / (Zl + rout)
@@ -146,8 +147,8 @@ wrdata i.txt i(vi)
 
 def test_probe_against_the_known_return_ratio(tmp_path):
     run_ngspice(tmp_path, PROBE_DECK.splitlines())
-    frequency, (vx, vy) = loop_gain.read_vectors(tmp_path / "v.txt", 2)
-    _, (iy,) = loop_gain.read_vectors(tmp_path / "i.txt", 1)
+    frequency, (vx, vy) = loop_gain.read_ac(tmp_path / "v.txt", ["x", "y"])
+    _, (iy,) = loop_gain.read_ac(tmp_path / "i.txt", ["i"])
     loop = loop_gain.middlebrook(vx, vy, iy)
     s = 2j * math.pi * frequency
     load = 1 / (s * 0.2e-12 + 1e-6)

@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .wrdata import RecordError, read_wrdata
+
 LEAST_GAIN_DB = 60.0  # the swing is where the incremental gain still holds this
 
 
@@ -15,35 +17,10 @@ class BenchError(Exception):
     pass
 
 
-def read_vectors(path, count):
-    """count vectors from a wrdata file: an x column and the vector's values for each, real or complex.
-    Returns (x, [vectors]); every vector must share the same x, which must rise."""
-    path = Path(path)
-    if not path.exists():
-        raise BenchError(f"{path} is missing")
-    if not path.read_text().strip():
-        raise BenchError(f"{path} holds no data")
-    try:
-        rows = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise BenchError(f"{path}: {error}") from None
-    width = rows.shape[1]
-    if width == 2 * count:
-        per = 2
-    elif width == 3 * count:
-        per = 3
-    else:
-        raise BenchError(f"{path} has {width} columns, not {2 * count} or {3 * count} for {count} vectors")
-    if not np.all(np.isfinite(rows)):
-        raise BenchError(f"{path} holds a value that is not a number")
-    x = rows[:, 0]
-    for index in range(count):
-        if not np.array_equal(rows[:, per * index], x):
-            raise BenchError(f"{path}: vector {index + 1} has another x column")
-    if len(x) < 2 or np.any(np.diff(x) <= 0):
-        raise BenchError(f"{path}: the x column does not rise")
-    vectors = [rows[:, per * index + 1] + (1j * rows[:, per * index + 2] if per == 3 else 0) for index in range(count)]
-    return x, vectors
+def read_ac(path, names):
+    """Frequency and the named complex vectors of an ac analysis's wrdata file."""
+    frequency, vectors = read_wrdata(path, names, complex_values=True)
+    return frequency, [vectors[name] for name in names]
 
 
 def middlebrook(vx, vy, iy):
@@ -109,8 +86,8 @@ def swing(gate, output, least_db=LEAST_GAIN_DB):
 def figures(folder):
     """{name: value} of the ota bench from the files in folder."""
     folder = Path(folder)
-    frequency, (vx, vy, vout) = read_vectors(folder / "dm_v.txt", 3)
-    current_frequency, (iy,) = read_vectors(folder / "dm_i.txt", 1)
+    frequency, (vx, vy, vout) = read_ac(folder / "dm_v.txt", ["vxd", "vyd", "vod"])
+    current_frequency, (iy,) = read_ac(folder / "dm_i.txt", ["iyd"])
     if not np.array_equal(frequency, current_frequency):
         raise BenchError("the two differential runs have different frequencies")
     # Both probes inject, so the differential current is twice that of one side
@@ -120,15 +97,15 @@ def figures(folder):
     ugbw, _, _ = unity_crossing(frequency, open_loop)
     found = {"gain_db": 20 * math.log10(abs(open_loop[0])), "ugbw_mhz": ugbw / 1e6, "pm_deg": pm, "loop_crossing_mhz": crossing / 1e6}
 
-    frequency_cm, (vx, vy) = read_vectors(folder / "cm_v.txt", 2)
-    current_cm, (iy,) = read_vectors(folder / "cm_i.txt", 1)
+    frequency_cm, (vx, vy) = read_ac(folder / "cm_v.txt", ["cmn", "cmfb"])
+    current_cm, (iy,) = read_ac(folder / "cm_i.txt", ["ic"])
     if not np.array_equal(frequency_cm, current_cm):
         raise BenchError("the two common-mode runs have different frequencies")
     pm_cm, crossing_cm = phase_margin(frequency_cm, middlebrook(vx, vy, iy))
     found.update({"cmfb_pm_deg": pm_cm, "cmfb_crossing_mhz": crossing_cm / 1e6})
 
-    _, (gate, output) = read_vectors(folder / "swing.txt", 2)
-    found["swing_v"] = swing(gate.real, output.real)
+    _, swept = read_wrdata(folder / "swing.txt", ["god", "ood"])
+    found["swing_v"] = swing(swept["god"], swept["ood"])
     return found
 
 
@@ -141,7 +118,7 @@ def main(argv=None):
         return 2
     try:
         found = figures(args.folder)
-    except BenchError as error:
+    except (BenchError, RecordError) as error:
         print(f"ota post: {error}", file=sys.stderr)
         return 1
     for name, value in found.items():

@@ -10,25 +10,27 @@ class RecordError(ValueError):
     pass
 
 
-def read_wrdata(path, columns):
-    """Time and the named vectors from an ngspice wrdata file (pairs of time and value per vector)."""
+def read_wrdata(path, columns, complex_values=False):
+    """Time and the named vectors from an ngspice wrdata file: pairs of time and value per vector, or with
+    complex_values (an ac analysis) triples of frequency, real and imaginary part."""
     path = Path(path)
     if not path.is_file():
         raise RecordError(f"{path}: no such record")
+    per = 3 if complex_values else 2
     rows = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         if not line.strip():
             continue
         fields = line.split()
-        if len(fields) != 2 * len(columns):
-            raise RecordError(f"{path}:{number}: {len(fields)} fields, expected {2 * len(columns)}")
+        if len(fields) != per * len(columns):
+            raise RecordError(f"{path}:{number}: {len(fields)} fields, expected {per * len(columns)}")
         try:
             values = [float(field) for field in fields]
         except ValueError:
             raise RecordError(f"{path}:{number}: not a number in {line.strip()!r}") from None
         if not all(math.isfinite(value) for value in values):
             raise RecordError(f"{path}:{number}: a value is not finite")
-        if any(values[2 * k] != values[0] for k in range(len(columns))):
+        if any(values[per * k] != values[0] for k in range(len(columns))):
             raise RecordError(f"{path}:{number}: the vectors are on different time points")
         rows.append(values)
     if len(rows) < 2:
@@ -37,7 +39,9 @@ def read_wrdata(path, columns):
     time = table[:, 0]
     if np.any(np.diff(time) <= 0):
         raise RecordError(f"{path}: time does not increase")
-    return time, {name: table[:, 2 * k + 1] for k, name in enumerate(columns)}
+    if complex_values:
+        return time, {name: table[:, per * k + 1] + 1j * table[:, per * k + 2] for k, name in enumerate(columns)}
+    return time, {name: table[:, per * k + 1] for k, name in enumerate(columns)}
 
 
 def sample(time, values, instants):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from ..cell import new_layout
+from ..cell import new_layout, write_gds
 from ..devices import geometry as geo
 from ..devices import mim as capacitor
 from ..devices import wires
@@ -62,12 +62,13 @@ def ota(out="build/mod"):
     # PLACE
     layout = new_layout()
     top = layout.create_cell(NAME)
+    source = diff_pair(**SOURCE, out=out)
     pairs = {
         "input": (diff_pair(**INPUT, out=out), {"DA": "x1a", "DB": "x1b", "GA": "INP", "GB": "INN", "S": "s", "B": "VDDA"}),
         "load": (diff_pair(**LOAD, out=out), {"DA": "x1a", "DB": "x1b", "GA": "g", "GB": "g", "S": "VSSA", "B": "VSSA"}),
         "sink": (diff_pair(**SINK, out=out), {"DA": "OUTP", "DB": "OUTN", "GA": "x1a", "GB": "x1b", "S": "VSSA", "B": "VSSA"}),
-        "fixed": (diff_pair(**SOURCE, out=out), {"DA": "OUTP", "DB": "OUTN", "GA": "IBIAS", "GB": "IBIAS", "S": "VDDA", "B": "VDDA"}),
-        "cmfb": (diff_pair(**SOURCE, out=out), {"DA": "OUTP", "DB": "OUTN", "GA": "CMFB", "GB": "CMFB", "S": "VDDA", "B": "VDDA"}),
+        "fixed": (source, {"DA": "OUTP", "DB": "OUTN", "GA": "IBIAS", "GB": "IBIAS", "S": "VDDA", "B": "VDDA"}),
+        "cmfb": (source, {"DA": "OUTP", "DB": "OUTN", "GA": "CMFB", "GB": "CMFB", "S": "VDDA", "B": "VDDA"}),
     }
     pbank, ppins, psides = bank(layout, "ota_pmos", "pfet", PMOS)
     nbank, npins, nsides = bank(layout, "ota_nmos", "nfet", NMOS)
@@ -130,12 +131,7 @@ def ota(out="build/mod"):
 def write(layout, top, out):
     folder = Path(out)
     folder.mkdir(parents=True, exist_ok=True)
-    options = db.SaveLayoutOptions()
-    options.select_cell(top.cell_index())
-    options.write_context_info = False
-    options.gds2_write_timestamps = False
-    layout.write(str(folder / f"{NAME}.gds"), options)
-    return folder / f"{NAME}.gds"
+    return write_gds(layout, top, folder / f"{NAME}.gds")
 
 
 def main(argv=None):

@@ -53,14 +53,16 @@ def place(top, generated, x, y, nets):
     """Copy a generator's cell into the block with its lower left corner at (x, y), its labels and pin shapes removed.
     nets maps each of its ports to a block net. Returns the placed cell and a Pin for every port."""
     layout = top.layout()
-    copy = layout.create_cell(generated.name)
-    copy.copy_tree(generated.top)
-    ports = port_boxes(copy)
+    ports = port_boxes(generated.top)
     if set(ports) != set(nets):
         raise ValueError(f"{generated.name} has ports {sorted(ports)}, the block joins {sorted(nets)}")
-    for name in tech.LAYERS:
-        if name.endswith(("_label", "_pin")):
-            copy.shapes(geo.layer(layout, name)).clear()
+    copy = layout.cell(generated.name)
+    if copy is None:  # a cell placed twice is copied once
+        copy = layout.create_cell(generated.name)
+        copy.copy_tree(generated.top)
+        for name in tech.LAYERS:
+            if name.endswith(("_label", "_pin")):
+                copy.shapes(geo.layer(layout, name)).clear()
     corner = copy.bbox().p1
     shift = db.Trans(x - corner.x, y - corner.y)
     top.insert(db.CellInstArray(copy.cell_index(), shift))
