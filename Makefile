@@ -26,16 +26,22 @@ prims: env
 signoff-prims: prims
 	signoff run signoff/prims.toml
 
-# The OTA's layout and the views of the primitives it places, then its LVS netlist from xschem. xschem needs
+# The modulator's cells and the views of the primitives they place, then the blocks' LVS netlists from xschem. xschem needs
 # a .xschem folder in HOME, and undo kept in memory where several runs start together.
 XSCHEM_RC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_LVS := set undo_type memory; set top_is_subckt 1; set lvs_netlist 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/build/mod
 
+MOD_SCHEMATICS := ota bootstrap_switch
+
 mod-cells: env
 	$(PYTHON) -m borlap.blocks.ota --out build/mod
+	$(PYTHON) -m borlap.blocks.bootstrap_switch --out build/mod
+	$(PYTHON) -m borlap.blocks.midrail --out build/mod
 	mkdir -p $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEM_RC) --tcl '$(XSCHEM_LVS)' -o build/mod --netlist_filename ota.spice xschem/ota.sch
-	test -s build/mod/ota.spice
+	for cell in $(MOD_SCHEMATICS); do \
+		xschem -n -s -q -x --rcfile $(XSCHEM_RC) --tcl '$(XSCHEM_LVS)' -o build/mod --netlist_filename $$cell.spice xschem/$$cell.sch || exit 1; \
+		test -s build/mod/$$cell.spice || exit 1; \
+	done
 
 signoff-mod: mod-cells
 	signoff run signoff/mod.toml

@@ -7,6 +7,7 @@ from .primitives.cap_array import cap_array
 from .primitives.cascode_mirror import cascode_mirror
 from .primitives.diff_pair import diff_pair
 from .primitives.guarded import guarded
+from .primitives.island import island
 from .primitives.isolated_nfet import isolated_nfet
 from .primitives.mim_unit import mim_unit
 from .primitives.tgate import tgate
@@ -54,6 +55,25 @@ ISOLATED = [
     (1.0, 0.15, 1),
     (2.0, 0.5, 2),
     (5.0, 0.15, 4),
+]
+
+# ISLANDS: w (per finger), l, fingers, count of the pfets over their own deep n-well
+ISLANDS = [
+    (0.42, 0.15, 1, 1),
+    (0.42, 0.15, 1, 3),  # the bootstrapped switch's three boosted pfets
+    (0.42, 0.15, 1, 4),
+    (1.0, 0.15, 1, 1),
+    (2.0, 0.15, 1, 2),
+    (0.42, 0.15, 2, 1),
+    (1.0, 0.15, 4, 1),
+    (0.84, 0.15, 8, 1),
+    (2.0, 0.5, 4, 2),
+    (3.0, 0.3, 3, 4),
+    (0.42, 1.0, 1, 1),
+    (1.0, 2.0, 1, 3),
+    (1.0, 4.0, 2, 2),
+    (5.0, 0.15, 1, 1),
+    (10.0, 0.15, 2, 2),
 ]
 
 # DIFFERENTIAL PAIRS: kind, w (per finger), l, fingers per device, pattern, dummies at each row end
@@ -131,6 +151,7 @@ def calls():
         (tgate, ("wn", "wp", "l", "fingers"), TGATE),
         (guarded, ("kind", "inner_w", "inner_h", "ring_w", "rows"), rings),
         (isolated_nfet, ("w", "l", "fingers"), ISOLATED),
+        (island, ("w", "l", "fingers", "count"), ISLANDS),
         (mim_unit, ("w", "l"), MIM),
         (diff_pair, ("kind", "w", "l", "fingers", "pattern", "dummies"), PAIRS),
         (cascode_mirror, ("kind", "w", "l", "wc", "lc", "ratio"), MIRRORS),

@@ -39,8 +39,8 @@ Findings of the first review
      - serious
      - At ss, -40 C and 1.62 V a transmission gate at mid-rail measured 92 kohm. Cs1 (0.35 pF) then settles with a 32 ns time constant in a 44 ns phase and keeps memory of the previous DAC bit.
      - Bootstrapped nfet switches for input and v1 sampling. Transmission gates are used only within about 0.4 V of a rail. The CMFB capacitor gates keep RC below T/20 at that crossing. The Cd2 reset to VSSA in this fix is replaced by the plate short of DR15.
-     - Switch bench on the extracted bootstrapped switch, run once at ss, -40 C, 1.62 V (issue 10). The tgate_ron row measures only the DAC gate near the rails.
-     - open
+     - The bootstrap_switch bench (benches/bootstrap_switch.sp) on the extracted bootstrapped switch with 0.35 pF, rows switch_error and switch_stress at every corner, run once at ss, -40 C, 1.62 V and ff, 85 C, 1.62 V (issue 10). The midrail bench and its rows for the Cd2 short and the Cs2 return at -40 C, 1.62 V. The tgate_ron row measures only the DAC gate near the rails.
+     - switch part closed: the settled error is at most 0.017 uV and the on-resistance 87 to 281 ohm at the corners and both crossings (note Bootstrapped sampling switch and the mid-rail gates). The stress row misses at ff, pending (mod:spec:switch_stress). The CMFB gates come with the integrators.
    * - DR2
      - serious
      - A PMOS pair at VCMI = 0.45 V leaves the tail no headroom at ss, -40 C, 1.62 V, and at the locked ss corner the tail keeps 0.17 V, less than a cascode mirror needs. A PMOS comparator input at VDDA/2 is worse.
@@ -136,14 +136,14 @@ DR13 came from the tgate bench of issue 2. DR14 to DR17 were found by reading th
      - serious
      - A bootstrapped switch passing 0.9 V at 1.8 V needs 2.7 V on its gate, carried by a pfet whose body must follow the boosted node. In an n-well joined to the deep n-well at VDDA, that pfet's source junction is forward biased by about 0.9 V. It clamps the gate near 2.5 V and injects into the parasitic pnp every period, which the MOS model does not show.
      - Each boosted pfet sits in an n-well over a small deep n-well of its own, tied to its boosted node, with its own n-well ring and p-tap ring, at least 6.3 um (dnwell.3) from every other deep n-well.
-     - Island primitive in the sweep, switch bench with the island and the gate-oxide stress rows (issue 10). Isolation check over every deep n-well and ring, rows rings_closed and dnw_encloses (sdm2 part).
-     - open, pending (mod:spec:dnw_encloses)
+     - The island primitive (15 cells in the sweep, and island_w0p42_l0p15_f1_n3 in mod.toml), the bootstrap_switch cell with its three boosted pfets on that island, drc, lvs and pex of both, and the switch_stress row of the bootstrap_switch bench (issue 10). Isolation check over every deep n-well and ring, rows rings_closed and dnw_encloses (sdm2 part).
+     - island closed: lvs keeps CT, VDDA, VSSA and VSUB apart, and G - IN stays at most 1.80 V. switch_stress misses at ff by edge coupling, pending (mod:spec:switch_stress). Isolation open, pending (mod:spec:dnw_encloses, mod:spec:rings_closed)
    * - DR15
      - serious
      - Resetting the left plates of Cd2 to VSSA in phi1 steps their common mode by VDDA/2 each period. The second OTA's virtual grounds then settle at VCMI + Cd2/(Cs2 + Cd2) x VDDA/2, which is 0.25 + (0.1/0.3) x 0.81 = 0.52 V at 1.62 V. At ss and -40 C the input pair needs 1.08 V, which leaves the tail about 0.02 V. Only that crossing shows it.
      - The two left plates of Cd2 are shorted to each other in phi1, and the left plates of Cs2 return to VCMO in phi2 (DR18), both through transmission gates, so no left plate changes its common mode between the phases and no bootstrapped VCMO switch is needed.
-     - Plate-short and VCMO gates sized for RC below T/10 at ss, -40 C, 1.62 V (issue 10). The integrator bench prints the second OTA's input common mode at every corner (integrator part) and at the crossings (noise part).
-     - open, pending (mod:spec:in2_cm_dev)
+     - Plate-short and VCMO gates sized for RC below T/10 at ss, -40 C, 1.62 V, rows cd2_short_rc and cs2_return_rc (issue 10). The integrator bench prints the second OTA's input common mode at every corner (integrator part) and at the crossings (noise part).
+     - gates closed: RC 4.1 ns (Cd2 short) and 7.1 ns (Cs2 return) at ss, -40 C, 1.62 V against 9.77 ns. Common mode open, pending (mod:spec:in2_cm_dev)
    * - DR16
      - serious
      - A transient has no device noise unless sources are added, and the sndr bench carried only kT/C sources. With 49 uV of OTA flicker noise instead of 14 uV, the true SNDR at -6 dBFS is about 79.5 dB while the bench reads about 83 dB and passes the 80 dB stretch row.

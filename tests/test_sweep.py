@@ -25,7 +25,7 @@ def test_names_are_unique():
     assert not [name for name, count in Counter(names).items() if count > 1]
 
 
-@pytest.mark.parametrize("prefix", ["tgate_", "ptap_ring_", "nwell_ring_", "diff_pair_", "cascode_mirror_", "cap_array_"])
+@pytest.mark.parametrize("prefix", ["tgate_", "ptap_ring_", "nwell_ring_", "island_", "diff_pair_", "cascode_mirror_", "cap_array_"])
 def test_at_least_twelve_sets(prefix):
     assert sum(name.startswith(prefix) for name in sweep.names()) >= 12
 

@@ -35,7 +35,10 @@ def bench_deck(bench, includes, vdd=1.8, corner="tt", temp=27):
 
 
 def figures(output):
-    """{name: value} of the 'name = number' lines that a deck prints. A value that is no number raises."""
+    """{name: value} of the 'name = number' lines that a deck prints. A value that is no number or missing raises."""
+    empty = re.findall(r"^(\w+) =[ \t]*$", output, re.M)
+    if empty:
+        raise SimulationError(f"{', '.join(empty)} printed without a value")
     found = {}
     for name, value in re.findall(r"^(\w+) = (\S+)\s*$", output, re.M):
         try:

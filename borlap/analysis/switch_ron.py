@@ -6,6 +6,8 @@ import re
 from pathlib import Path
 
 EPSILON_0 = 8.8541878e-12  # F/m
+THERMAL_VOLTAGE = 0.025852  # V at 300 K
+INTRINSIC = 1.45e10  # silicon carriers per cm3 at 300 K, the unit of ndep
 LIBRARY = Path("sky130A", "libs.tech", "combined", "sky130.lib.spice")
 DEVICES = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
 CARD_TYPES = {"nfet": "nmos", "pfet": "pmos"}
@@ -301,13 +303,13 @@ def holds(device, w, l):
 
 # HAND CALCULATION
 
-def estimate(kind, w, l, vgs, corner="tt"):
-    """On-resistance figures of one nfet or pfet at small Vds, with w and l in um and vgs as a magnitude.
-
-    The body effect is left out, as if the source were at the body potential.
-    """
+def estimate(kind, w, l, vgs, corner="tt", vsb=0.0):
+    """On-resistance figures of one nfet or pfet at small Vds, with w and l in um, and vgs and the source-to-body
+    reverse bias vsb as magnitudes in volts."""
     if vgs <= 0:
         raise ValueError(f"vgs is a magnitude in volts, not {vgs}")
+    if vsb < 0:
+        raise ValueError(f"vsb is a reverse bias in volts, not {vsb}")
     device = read_device(kind, w, l, corner)
     card = device.card.name
     for name in UNUSED_GEOMETRY:
@@ -322,7 +324,7 @@ def estimate(kind, w, l, vgs, corner="tt"):
 
     # SQUARE LAW
     sign = 1 if kind == "nfet" else -1
-    vth = sign * (device.binned("vth0", l_eff, w_eff) + device.on_line("delvto", default=0.0))
+    vth = sign * (device.binned("vth0", l_eff, w_eff) + device.on_line("delvto", default=0.0)) + body_effect(device, vsb)
     toxe = device.value("toxe")
     cox = device.value("epsrox") * EPSILON_0 / toxe
     u0 = device.binned("u0", l_eff, w_eff)
@@ -351,6 +353,15 @@ def estimate(kind, w, l, vgs, corner="tt"):
     return Estimate(kind, card, w_eff, l_eff, u0, cox, vth, overdrive, mobility_factor, plain, channel, rdsw, diffusion)
 
 
-def square_law_ron(kind, w, l, vgs, corner="tt"):
-    """Square-law triode on-resistance in ohms of an nfet or pfet; w and l in um, vgs a magnitude in volts."""
-    return estimate(kind, w, l, vgs, corner).ohms
+def body_effect(device, vsb):
+    """Threshold rise at a source-to-body reverse bias vsb: BSIM4's k1 (sqrt(phis + vsb) - sqrt(phis)) + k2 vsb
+    term, with phis = 0.4 V + kT/q ln(ndep / ni) + phin at 300 K."""
+    if vsb == 0:
+        return 0.0
+    phis = 0.4 + THERMAL_VOLTAGE * math.log(device.value("ndep") / INTRINSIC) + device.value("phin")
+    return device.value("k1") * (math.sqrt(phis + vsb) - math.sqrt(phis)) + device.value("k2") * vsb
+
+
+def square_law_ron(kind, w, l, vgs, corner="tt", vsb=0.0):
+    """Square-law triode on-resistance in ohms of an nfet or pfet; w and l in um, vgs and vsb magnitudes in volts."""
+    return estimate(kind, w, l, vgs, corner, vsb).ohms

@@ -70,10 +70,10 @@ def ota(out="build/mod"):
         "fixed": (source, {"DA": "OUTP", "DB": "OUTN", "GA": "IBIAS", "GB": "IBIAS", "S": "VDDA", "B": "VDDA"}),
         "cmfb": (source, {"DA": "OUTP", "DB": "OUTN", "GA": "CMFB", "GB": "CMFB", "S": "VDDA", "B": "VDDA"}),
     }
-    pbank, ppins, psides = bank(layout, "ota_pmos", "pfet", PMOS)
-    nbank, npins, nsides = bank(layout, "ota_nmos", "nfet", NMOS)
-    ppins.append(Pin("VDDA", "met1", psides["bottom"]))
-    npins.append(Pin("VSSA", "met1", nsides["top"]))
+    pbank, ppins, pring = bank(layout, "ota_pmos", "pfet", PMOS)
+    nbank, npins, nring = bank(layout, "ota_nmos", "nfet", NMOS)
+    ppins.append(Pin("VDDA", "met1", pring.sides["bottom"]))
+    npins.append(Pin("VSSA", "met1", nring.sides["top"]))
     miller = capacitor.mim(layout, MILLER, MILLER)
 
     channel = route.Channel(0, TRACKS, {"VDDA": SUPPLY_TRACK, "VSSA": SUPPLY_TRACK})

@@ -6,10 +6,11 @@ import klayout.db as db
 
 from ..devices import geometry as geo
 from ..devices import wires
+from ..primitives import bank
 from ..tech import sky130 as tech
 
 RISER = tech.nm("m3.1")
-RISER_PITCH = 700  # centre to centre between risers of different nets; via2's met3 pad is 0.33 um wide
+RISER_PITCH = bank.RISER_PITCH  # between risers of different nets; via2's met3 pad is 0.33 um wide
 KEEP_CLEAR = 650  # from a placed cell's own met3 to a riser's centre
 TRACK = 300
 TRACK_GAP = 300

@@ -15,6 +15,18 @@ TO_NWELL_TAP = tech.nm("difftap.11") + tech.nm("difftap.10") + 50
 OUTSIDE = 300  # n-well to the substrate ring's tap
 
 
+def isolate(top, pwell):
+    """Around a p-tap ring, an n-well ring over a deep n-well (VDDA) and outside it a substrate ring (VSUB).
+    Returns the two rings."""
+    opening = geo.grow(pwell.outer, TO_NWELL_TAP)
+    least = rings.LEAST_INNER["n"]
+    if opening.width() < least or opening.height() < least:
+        opening = geo.grow(opening, geo.snap_up((least - min(opening.width(), opening.height()) + 1) // 2))
+    nwell = rings.draw_ring(top, "n", opening, RING, dnwell=True)
+    substrate = rings.draw_ring(top, "p", geo.grow(nwell.well, OUTSIDE), RING)
+    return nwell, substrate
+
+
 def isolated_nfet(w=1.0, l=0.15, fingers=1, out="build/prims"):
     """nfet_01v8 in a p-tap ring (VSSA), inside a deep n-well with its n-well ring (VDDA), in a substrate ring (VSUB)."""
     # CHECK
@@ -33,12 +45,7 @@ def isolated_nfet(w=1.0, l=0.15, fingers=1, out="build/prims"):
 
     # RINGS
     pwell = rings.draw_ring(top, "p", opening, RING)
-    nwell_opening = geo.grow(pwell.outer, TO_NWELL_TAP)
-    least = rings.LEAST_INNER["n"]
-    if nwell_opening.width() < least or nwell_opening.height() < least:
-        nwell_opening = geo.grow(nwell_opening, geo.snap_up((least - min(nwell_opening.width(), nwell_opening.height()) + 1) // 2))
-    nwell = rings.draw_ring(top, "n", nwell_opening, RING, dnwell=True)
-    substrate = rings.draw_ring(top, "p", geo.grow(nwell.well, OUTSIDE), RING)
+    nwell, substrate = isolate(top, pwell)
 
     # PINS
     guarded.label_device(top, device, shift)

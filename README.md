@@ -2,7 +2,7 @@
 
 BORLAP is a Python library of SKY130 layout primitives and the analog blocks built from them. Every cell is drawn with klayout.db on our own device generators and comes with a SPICE subcircuit written from its parameters and an xschem 3.4 symbol. The library is being proved on sdm2, a fully differential, second-order, 1-bit switched-capacitor delta-sigma modulator (40 kHz band, OSR 128, fs 10.24 MHz, 1.8 V) for sensor read-out beside noisy digital logic.
 
-The device generators, the transmission gate, the guard rings, a deep n-well test cell, the common-centroid differential pair, the cascode mirror and the unit-capacitor array exist now, with a behavioural model of the modulator's loop and the spectrum, supply-rejection and idle-tone estimators that its benches will use. The first block of the modulator, its OTA, is drawn and signed off. The other blocks do not exist yet; `signoff/pending` lists every row and cell of the specification that is not built or not met.
+The device generators, the transmission gate, the guard rings, a deep n-well test cell, the common-centroid differential pair, the cascode mirror and the unit-capacitor array exist now, with a behavioural model of the modulator's loop and the spectrum, supply-rejection and idle-tone estimators that its benches will use. The first blocks of the modulator, its OTA, the bootstrapped sampling switch and the mid-rail gates of the second integrator, are drawn and signed off. The other blocks do not exist yet; `signoff/pending` lists every row and cell of the specification that is not built or not met.
 
 ## Tools
 
@@ -24,7 +24,7 @@ On a fresh machine:
     make mod      # builds everything that exists, signs it off, prints what is pending
     make check    # what CI runs: both sign-off configurations and the tests
 
-`make prims` writes the sweep cells to `build/prims/<name>.gds|.spice|.sym`. `make mod-cells` writes the OTA's layout and the views of the primitives it places to `build/mod`, and netlists `xschem/ota.sch` there with xschem as the OTA's LVS reference. `make study` rewrites the loop study tables in `doc` (about a minute). `.ci/run` runs `make check` with an empty HOME and prints `signoff/pending`.
+`make prims` writes the sweep cells to `build/prims/<name>.gds|.spice|.sym`. `make mod-cells` writes the modulator's cells and the views of the primitives they place to `build/mod`, and netlists `xschem/ota.sch` and `xschem/bootstrap_switch.sch` there with xschem as the blocks' LVS references. `make study` rewrites the loop study tables in `doc` (about a minute). `.ci/run` runs `make check` with an empty HOME and prints `signoff/pending`.
 
 ## Primitives
 
@@ -37,6 +37,7 @@ Each generator checks its parameters against the rules in `borlap/tech/sky130.py
 | `nwell_ring` | as `ptap_ring`, and `filled` (n-well over the opening) or `dnwell` (deep n-well under a hollow ring) | VDD |
 | `guarded` | a ring with a minimum nfet (`kind="nfet"`, p+ ring) or pfet (filled n-well ring) inside | D G S VSS or VDD |
 | `isolated_nfet` | `w`, `l`, `fingers` of an nfet in the isolated p-well of a deep n-well | D G S VDDA VSSA VSUB |
+| `island` | `w` (per finger), `l`, `fingers` of `count` pfets in an n-well over a deep n-well of their own | D G S (or D1 G1 S1 ...) B VSUB |
 | `mim_unit` | `w`, `l` of a cap_mim_m3_1 plate | TOP BOT |
 | `diff_pair` | `kind`, `w` (per finger), `l`, `fingers` per device, `pattern` (`ABBA` or `ABBA/BAAB`), `dummies` at each row end | DA DB GA GB S B |
 | `cascode_mirror` | `kind`, `w`, `l` of the mirror fingers, `wc`, `lc` of the cascode fingers, whole `ratio` of output to input stacks | IN OUT VSS or VDD |
@@ -80,7 +81,7 @@ Time to generate a reference cell and sign it off as one whole process, as the m
 
 The layout puts the pfet cells in a row above a channel of met2 tracks, one for each net, and the nfet cells below it; every pin reaches its track by a straight met3 riser (`borlap/blocks/route.py`). The pairs are `diff_pair` cells, and the single devices sit in one ring for each kind (`borlap/blocks/place.py`).
 
-`signoff/mod.toml` signs the OTA off in the modulator's configuration with the locked limits of `signoff/mod.limits.toml`. `benches/ota.sp` loads it as the first integrator does, closes the common-mode loop through the continuous equivalent of the switched-capacitor CMFB, and runs a Middlebrook probe at the gates. Its post script (`borlap/analysis/loop_gain.py`) reads the loop gain, the OTA's own gain and the dc sweep. `signoff run signoff/mod.toml` ends in `SIGNOFF OPEN`: drc, lvs and pex pass on `ota`, its rows pass, the halved-Miller fault is caught, and every open item is a row of the modulator or its integrators that is not built yet, each in `signoff/pending`.
+`signoff/mod.toml` signs the OTA off in the modulator's configuration with the locked limits of `signoff/mod.limits.toml`. `benches/ota.sp` loads it as the first integrator does, closes the common-mode loop through the continuous equivalent of the switched-capacitor CMFB, and runs a Middlebrook probe at the gates. Its post script (`borlap/analysis/loop_gain.py`) reads the loop gain, the OTA's own gain and the dc sweep. `signoff run signoff/mod.toml` ends in `SIGNOFF OPEN`: drc, lvs and pex pass on every cell, the OTA's rows pass, the halved-Miller fault is caught, and every open item is in `signoff/pending`: the switch's stress row at ff and the rows of the modulator and its integrators that are not built yet.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -91,6 +92,25 @@ The layout puts the pfet cells in a row above a channel of met2 tracks, one for 
 | ota_swing (project) | 0.6 V per side | 0.728 | 0.628 | 0.847 |
 
 The note OTA gives the sizing by hand, the margins with Cc and with Cc/2 before the compensation was frozen, the runs at ss, -40 C, 1.62 V and ff, 85 C, 1.62 V, where every row holds, the headroom of every device and the cost per period of a clocked integrator slice (0.27 to 0.34 s for 117 transistors, `benches/ota_slice.py`).
+
+## Switches
+
+`bootstrap_switch` is the modulator's input and v1 sampling switch: a 6/0.15 um nfet whose gate is held about VDDA above its input by a 0.25 pF boost capacitor, ten transistors in all (`borlap/blocks/bootstrap_switch.py`, `xschem/bootstrap_switch.sch`). The three pfets whose body is the boosted node sit on an `island` of their own, and the nfets in a deep n-well of their own. The cell keeps half of dnwell.3 from each deep n-well to its boundary. It takes phi1 at PHI and, at PHIB, the complement of phi1 delayed by 0.5 ns.
+
+| Port | Function |
+|---|---|
+| VDDA, VSSA, VSUB | supply, isolated p-well, substrate |
+| IN, OUT | input, and the sampling capacitor's plate |
+| PHI, PHIB | phi1, and the complement of phi1 0.5 ns later |
+
+`benches/bootstrap_switch.sp` steps OUT from either rail to inputs across VCM +- 0.45 V with 0.35 pF on it:
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| switch_error (project) | 100 uV | 0.003 | 0.006 | 0.001 |
+| switch_stress (project) | 1.98 V | 1.90 | 1.74 | 2.07, pending |
+
+The Cd2 plate short and the Cs2 return to VCMO of the second integrator are `tgate_wn6p0_wp12p0_l0p15_f4` and `tgate_wn4p0_wp4p0_l1p0_f2` (`borlap/blocks/midrail.py`); `benches/midrail_ron.sp` holds their RC on 0.1 and 0.2 pF below T/10 at the corners and at -40 C, 1.62 V (4.1 and 7.1 ns at ss there). The note Bootstrapped sampling switch and the mid-rail gates gives the sizing and the runs.
 
 ## Behavioural model and estimators
 
