@@ -46,7 +46,7 @@ Findings of the first review
      - A PMOS pair at VCMI = 0.45 V leaves the tail no headroom at ss, -40 C, 1.62 V, and at the locked ss corner the tail keeps 0.17 V, less than a cascode mirror needs. A PMOS comparator input at VDDA/2 is worse.
      - VCMI about 0.25 V, set by a replica bias from ss, -40 C, 1.62 V with a simple tail. NMOS-input regenerative comparator.
      - OTA operating-point rows at every corner (issue 5) and at the crossings (noise part). The comparator comes with issue 11.
-     - OTA part closed: a replica of the input pair sets VCMI so that the tail keeps 0.25 to 0.35 V at every corner and at ss, -40 C, 1.62 V and ff, 85 C, 1.62 V. VCMI is 0.19 to 0.51 V at the corners and 0.12 V at ss, -40 C, because a fixed 0.25 V would leave the tail 0.14 V there (note OTA). Comparator open (issue 11).
+     - OTA part closed: a replica of the input pair sets VCMI so that the tail keeps 0.25 to 0.35 V at every corner and at ss, -40 C, 1.62 V and ff, 85 C, 1.62 V. VCMI is 0.19 to 0.51 V at the corners and 0.12 V at ss, -40 C, because a fixed 0.25 V would leave the tail 0.14 V there (note OTA). Comparator closed: an NMOS-input StrongARM latch, rows comparator_resolve, comparator_offset and comparator_kickback met at tt, ss and ff (note Clock generator, comparator and DOUT timing).
    * - DR3
      - serious
      - With the SC CMFB inside ota, .op leaves the output common mode at a leakage-set point (250 mV off for a 10% current imbalance), so gain, UGBW and PM are read where the modulator never operates.
@@ -88,7 +88,7 @@ Findings of the first review
      - About 250 transistors at about 0.2 s per period put CI at about 280 CPU minutes, which is about 140 minutes on two cores. That is over the 60-minute budget and CI's hard limit.
      - The cost per period is measured on an integrator slice and on sdm2. sdm2 stays at or below 200 transistors, and the psrr bench carries no trnoise. The open-unit fault moves to a typical corner if needed. CI prints its total and the two-core projection.
      - Integrator slice timing (issue 5). Transistor budgets of the switches (issue 10) and of the clock generator and comparator (issue 11). Transistor count, measured CI time table and printed total (sdm2 part).
-     - open: the slice of the extracted OTA with the first integrator's switches and capacitors, 117 transistors, costs 0.335 s per period with ngspice's defaults and 0.273 s with the plan's faster options, 2.9 and 2.3 ms per transistor and period, 2.5 to 3 times the plan's figure (note OTA). The CI table is rebuilt in the sdm2 part.
+     - open: the slice of the extracted OTA with the first integrator's switches and capacitors, 117 transistors, costs 0.335 s per period with ngspice's defaults and 0.273 s with the plan's faster options, 2.9 and 2.3 ms per transistor and period, 2.5 to 3 times the plan's figure (note OTA). The bootstrapped switch has 10 transistors, the clock generator 28 and the comparator 23, within their budgets of 10 and 54. The CI table is rebuilt in the sdm2 part.
    * - DR10
      - moderate
      - Ideal SQNR at -6 dBFS is 84 dB on records of 2^18 samples, not 87 dB. The 87 dB came from one 16,384-sample record with a symmetric Hann window.
@@ -154,8 +154,8 @@ DR13 came from the tgate bench of issue 2. DR14 to DR17 were found by reading th
      - moderate
      - DOUT timing was given against phi1, which the user cannot see. Comparator delay depends on v2 (up to 20 ns), so a user capturing on the wrong edge takes a mix of new and old bits, which ruins the noise shaping, while every row still passes because the benches read DOUT at a time of their own.
      - phi1 follows CLK high, and DOUT is captured on the falling edge of CLK. Every bench reads DOUT at that edge.
-     - DOUT setup and hold against the falling edge of CLK into 100 fF at every corner, in the clock generator bench (issue 11). Benches reading DOUT at that edge (sdm2 part).
-     - open, pending (mod:spec:sndr), until issue 11 adds the DOUT rows
+     - The dout bench (benches/dout.sp): the extracted clock generator strobing the extracted comparator, DOUT into 100 fF, rows dout_setup and dout_hold at every corner, run once at ss, -40 C, 1.62 V and ff, 85 C, 1.62 V (issue 11). Benches reading DOUT at that edge (sdm2 part).
+     - DOUT timing closed: setup at least 14.2 ns and hold at least 61.3 ns at the corners, 12.1 ns of setup at ss, -40 C, 1.62 V (note Clock generator, comparator and DOUT timing). Reading DOUT at that edge open, pending (mod:spec:sndr)
    * - DR18
      - moderate
      - With Cd2 and Cs2 both on floating plate shorts, neither carries common-mode charge. The second OTA's input common mode is then restored only through the 3 to 15 fF on each shorted node, with a time constant of 21 to 78 periods, and is still 48 to 165 mV high when the 4,096-sample record starts after a start-up.

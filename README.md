@@ -2,7 +2,7 @@
 
 BORLAP is a Python library of SKY130 layout primitives and the analog blocks built from them. Every cell is drawn with klayout.db on our own device generators and comes with a SPICE subcircuit written from its parameters and an xschem 3.4 symbol. The library is being proved on sdm2, a fully differential, second-order, 1-bit switched-capacitor delta-sigma modulator (40 kHz band, OSR 128, fs 10.24 MHz, 1.8 V) for sensor read-out beside noisy digital logic.
 
-The device generators, the transmission gate, the guard rings, a deep n-well test cell, the common-centroid differential pair, the cascode mirror and the unit-capacitor array exist now, with a behavioural model of the modulator's loop and the spectrum, supply-rejection and idle-tone estimators that its benches will use. The first blocks of the modulator, its OTA, the bootstrapped sampling switch and the mid-rail gates of the second integrator, are drawn and signed off. The other blocks do not exist yet; `signoff/pending` lists every row and cell of the specification that is not built or not met.
+The device generators, the transmission gate, the guard rings, a deep n-well test cell, the common-centroid differential pair, the cascode mirror and the unit-capacitor array exist now, with a behavioural model of the modulator's loop and the spectrum, supply-rejection and idle-tone estimators that its benches will use. The first blocks of the modulator, its OTA, the bootstrapped sampling switch, the mid-rail gates of the second integrator, the clock generator and the comparator, are drawn and signed off. The other blocks do not exist yet; `signoff/pending` lists every row and cell of the specification that is not built or not met.
 
 ## Tools
 
@@ -24,7 +24,7 @@ On a fresh machine:
     make mod      # builds everything that exists, signs it off, prints what is pending
     make check    # what CI runs: both sign-off configurations and the tests
 
-`make prims` writes the sweep cells to `build/prims/<name>.gds|.spice|.sym`. `make mod-cells` writes the modulator's cells and the views of the primitives they place to `build/mod`, and netlists `xschem/ota.sch` and `xschem/bootstrap_switch.sch` there with xschem as the blocks' LVS references. `make study` rewrites the loop study tables in `doc` (about a minute). `.ci/run` runs `make check` with an empty HOME and prints `signoff/pending`.
+`make prims` writes the sweep cells to `build/prims/<name>.gds|.spice|.sym`. `make mod-cells` writes the modulator's cells and the views of the primitives they place to `build/mod`, and netlists the blocks' schematics in `xschem` there with xschem as the blocks' LVS references. `make study` rewrites the loop study tables in `doc` (about a minute). `.ci/run` runs `make check` with an empty HOME and prints `signoff/pending`.
 
 ## Primitives
 
@@ -111,6 +111,38 @@ The note OTA gives the sizing by hand, the margins with Cc and with Cc/2 before 
 | switch_stress (project) | 1.98 V | 1.90 | 1.74 | 2.07, pending |
 
 The Cd2 plate short and the Cs2 return to VCMO of the second integrator are `tgate_wn6p0_wp12p0_l0p15_f4` and `tgate_wn4p0_wp4p0_l1p0_f2` (`borlap/blocks/midrail.py`); `benches/midrail_ron.sp` holds their RC on 0.1 and 0.2 pF below T/10 at the corners and at -40 C, 1.62 V (4.1 and 7.1 ns at ss there). The note Bootstrapped sampling switch and the mid-rail gates gives the sizing and the runs.
+
+## Clock generator and comparator
+
+`clkgen` makes every phase from CLK (`borlap/blocks/clkgen.py`, `xschem/clkgen.sch`, 28 transistors and two MiM delay capacitors): phi1 follows CLK high and phi2 CLK low, the early phases fall ahead of them, the complements serve the transmission gates, and PHI1DB is the bootstrapped switches' PHIB.
+
+| Port | Function |
+|---|---|
+| CLK | 10.24 MHz input |
+| PHI1, PHI2 | late phases |
+| PHI1B, PHI2B | their complements |
+| PHI1E, PHI2E | early phases |
+| PHI1DB | phi1's complement, 0.86 to 2.3 ns late |
+| VDDA, VSSA | supply |
+
+`benches/clkgen.sp` loads each output as sdm2 will:
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| clkgen_gap (project) | at least 1.5 ns | 4.18 | 6.74 | 2.72 |
+| clkgen_lead (project) | at least 1 ns | 2.74 | 3.99 | 1.85 |
+
+`comparator` is an NMOS-input StrongARM latch strobed by phi1, an SR latch that holds the bit for the period and a DOUT buffer for 100 fF (23 transistors, ports VDDA VSSA INP INN STROBE Y YB DOUT). `benches/comparator.sp` loads each input as the second integrator does and `benches/dout.sp` runs the two cells together:
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| comparator_resolve (project) | at most 20 ns from 1 mV | 9.62 | 16.48 | 5.51 |
+| comparator_kickback (project) | at most 5 mV | 2.37 | 1.51 | 4.25 |
+| comparator_offset (project) | +-20 mV, three sigma of 30 samples | -13.7 to 15.4 at tt | | |
+| dout_setup (project) | at least 5 ns before CLK falls | 27.9 | 14.2 | 36.0 |
+| dout_hold (project) | at least 5 ns after CLK falls | 69.1 | 81.9 | 61.3 |
+
+The note Clock generator, comparator and DOUT timing gives the timing at every corner and crossing and the hand checks of the gap and of the regeneration time. The DAC gating is not drawn yet.
 
 ## Behavioural model and estimators
 
