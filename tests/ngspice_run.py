@@ -1,11 +1,14 @@
 """The tests' use of borlap.analysis.ngspice: a failed run fails the test."""
 
+import os
 import shutil
+import subprocess
+from pathlib import Path
 
 from borlap.analysis.ngspice import bench_deck, figures, run
 from borlap.analysis.switch_ron import pdk_library
 
-__all__ = ["bench_deck", "copy_kit", "figures", "kit_library", "run_ngspice"]
+__all__ = ["bench_deck", "copy_kit", "figures", "kit_library", "run_ngspice", "xschem_netlist"]
 
 
 def kit_library():
@@ -34,3 +37,19 @@ def copy_kit(folder, reference=False):
         for name in ("sky130_fd_pr__pfet_01v8.pm3.spice", "sky130_fd_pr__pfet_01v8__mismatch.corner.spice"):
             shutil.copy(spice / name, copies)
     return folder / "sky130A"
+
+
+def xschem_netlist(folder, cell):
+    """xschem/CELL.sch netlisted into folder/CELL.spice as the Makefile does, with the symbols in folder on the
+    library path and a HOME of its own; returns the netlist's path."""
+    folder = Path(folder)
+    home = folder / "home"
+    (home / ".xschem").mkdir(parents=True, exist_ok=True)
+    rcfile = Path(os.environ.get("PDK_ROOT", "/nokit")) / "sky130A" / "libs.tech" / "xschem" / "xschemrc"
+    tcl = f"set undo_type memory; set top_is_subckt 1; set lvs_netlist 1; append XSCHEM_LIBRARY_PATH :{folder}"
+    schematic = Path(__file__).resolve().parents[1] / "xschem" / f"{cell}.sch"
+    done = subprocess.run([shutil.which("xschem") or "xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile), "--tcl", tcl,
+                           "-o", str(folder), "--netlist_filename", f"{cell}.spice", str(schematic)],
+                          env={**os.environ, "HOME": str(home)}, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stderr
+    return folder / f"{cell}.spice"

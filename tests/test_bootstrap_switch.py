@@ -1,8 +1,5 @@
 import math
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import klayout.db as db
@@ -11,10 +8,9 @@ import pytest
 from borlap.analysis.switch_ron import estimate, read_device, square_law_ron
 from borlap.blocks import bootstrap_switch as switch
 from borlap.tech import sky130 as tech
-from ngspice_run import bench_deck, figures, run_ngspice
+from ngspice_run import bench_deck, figures, run_ngspice, xschem_netlist
 
 ROOT = Path(__file__).resolve().parents[1]
-XSCHEM_RC = Path(os.environ.get("PDK_ROOT", "/nokit")) / "sky130A" / "libs.tech" / "xschem" / "xschemrc"
 VDD = 1.8
 FACTOR = 1.5
 
@@ -24,14 +20,7 @@ def built(tmp_path_factory):
     """The switch's layout and island views, and its schematic netlisted by xschem as the Makefile does."""
     folder = tmp_path_factory.mktemp("switch")
     switch.bootstrap_switch(out=folder)
-    home = folder / "home"
-    (home / ".xschem").mkdir(parents=True)
-    tcl = f"set undo_type memory; set top_is_subckt 1; set lvs_netlist 1; append XSCHEM_LIBRARY_PATH :{folder}"
-    done = subprocess.run([shutil.which("xschem") or "xschem", "-n", "-s", "-q", "-x", "--rcfile", str(XSCHEM_RC), "--tcl", tcl,
-                           "-o", str(folder), "--netlist_filename", "bootstrap_switch.spice",
-                           str(ROOT / "xschem" / "bootstrap_switch.sch")],
-                          env={**os.environ, "HOME": str(home)}, capture_output=True, text=True, timeout=120)
-    assert done.returncode == 0, done.stderr
+    xschem_netlist(folder, "bootstrap_switch")
     return folder
 
 

@@ -1,7 +1,4 @@
-import os
 import re
-import shutil
-import subprocess
 import tomllib
 from pathlib import Path
 
@@ -12,12 +9,11 @@ from borlap.analysis.ngspice import SimulationError
 from borlap.analysis.switch_ron import estimate
 from borlap.blocks import clkgen
 from borlap.tech import sky130 as tech
-from ngspice_run import bench_deck, figures, run_ngspice
+from ngspice_run import bench_deck, figures, run_ngspice, xschem_netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "clkgen.sp"
 STANDIN = ROOT / "tests" / "cases" / "clkgen_standin.spice"
-XSCHEM_RC = Path(os.environ.get("PDK_ROOT", "/nokit")) / "sky130A" / "libs.tech" / "xschem" / "xschemrc"
 VDD = 1.8
 FF = 1e-15
 
@@ -32,13 +28,7 @@ def built(tmp_path_factory):
     """The clock generator's layout, and its schematic netlisted by xschem as the Makefile does."""
     folder = tmp_path_factory.mktemp("clkgen")
     clkgen.clkgen(out=folder)
-    home = folder / "home"
-    (home / ".xschem").mkdir(parents=True)
-    tcl = "set undo_type memory; set top_is_subckt 1; set lvs_netlist 1"
-    done = subprocess.run([shutil.which("xschem") or "xschem", "-n", "-s", "-q", "-x", "--rcfile", str(XSCHEM_RC), "--tcl", tcl,
-                           "-o", str(folder), "--netlist_filename", "clkgen.spice", str(ROOT / "xschem" / "clkgen.sch")],
-                          env={**os.environ, "HOME": str(home)}, capture_output=True, text=True, timeout=120)
-    assert done.returncode == 0, done.stderr
+    xschem_netlist(folder, "clkgen")
     return folder
 
 

@@ -1,8 +1,5 @@
 import math
-import os
 import re
-import shutil
-import subprocess
 import tomllib
 from pathlib import Path
 
@@ -13,11 +10,10 @@ from borlap.analysis.ngspice import SimulationError
 from borlap.analysis.switch_ron import EPSILON_0, read_device
 from borlap.blocks import comparator
 from borlap.tech import sky130 as tech
-from ngspice_run import bench_deck, figures, run_ngspice
+from ngspice_run import bench_deck, figures, run_ngspice, xschem_netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "comparator.sp"
-XSCHEM_RC = Path(os.environ.get("PDK_ROOT", "/nokit")) / "sky130A" / "libs.tech" / "xschem" / "xschemrc"
 VDD = 1.8
 BUDGET = 23  # transistors, the rest of the 54 going to the clock generator
 FACTOR = 1.5
@@ -71,14 +67,7 @@ def built(tmp_path_factory):
     """The comparator's layout, and its schematic netlisted by xschem as the Makefile does."""
     folder = tmp_path_factory.mktemp("comparator")
     comparator.comparator(out=folder)
-    home = folder / "home"
-    (home / ".xschem").mkdir(parents=True)
-    tcl = f"set undo_type memory; set top_is_subckt 1; set lvs_netlist 1; append XSCHEM_LIBRARY_PATH :{folder}"
-    done = subprocess.run([shutil.which("xschem") or "xschem", "-n", "-s", "-q", "-x", "--rcfile", str(XSCHEM_RC), "--tcl", tcl,
-                           "-o", str(folder), "--netlist_filename", "comparator.spice",
-                           str(ROOT / "xschem" / "comparator.sch")],
-                          env={**os.environ, "HOME": str(home)}, capture_output=True, text=True, timeout=120)
-    assert done.returncode == 0, done.stderr
+    xschem_netlist(folder, "comparator")
     return folder
 
 

@@ -1,12 +1,10 @@
 """A bootstrapped nfet sampling switch whose boosted pfets sit on an island of their own."""
 
-import argparse
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
-from ..cell import new_layout, write_gds
+from ..cell import new_layout
 from ..devices import geometry as geo
 from ..devices import mim as capacitor
 from ..devices import wires
@@ -15,7 +13,7 @@ from ..primitives.island import island
 from ..primitives.isolated_nfet import isolate
 from ..tech import sky130 as tech
 from . import route
-from .place import Device, Pin, bank, insert, place
+from .place import Device, Pin, bank, command, finish, insert, place
 
 NAME = "bootstrap_switch"
 PORTS = ["VDDA", "VSSA", "VSUB", "IN", "OUT", "PHI", "PHIB"]
@@ -95,23 +93,11 @@ def bootstrap_switch(out="build/mod"):
     rect(top, "prbndry", boundary)
 
     # PINS
-    for port in PORTS:
-        geo.label(top, "met2", port, tracks[port])
-    if out is not None:
-        folder = Path(out)
-        folder.mkdir(parents=True, exist_ok=True)
-        write_gds(layout, top, folder / f"{NAME}.gds")
-    return layout, top
+    return finish(layout, top, tracks, PORTS, out)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", default="build/mod", help="folder for bootstrap_switch.gds and the island's views")
-    args = parser.parse_args(argv)
-    bootstrap_switch(out=args.out)
-    print(f"{NAME} in {args.out}")
-    return 0
-
+    return command(bootstrap_switch, __doc__, argv)
 
 if __name__ == "__main__":
     sys.exit(main())

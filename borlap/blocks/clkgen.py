@@ -1,18 +1,16 @@
 """Non-overlapping phases, their early forms and complements, from the sampling clock."""
 
-import argparse
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
-from ..cell import new_layout, write_gds
+from ..cell import new_layout
 from ..devices import geometry as geo
 from ..devices import mim as capacitor
 from ..devices import wires
 from ..tech import sky130 as tech
 from . import route
-from .place import Device, Pin, bank, insert
+from .place import Device, Pin, bank, command, finish, insert
 
 NAME = "clkgen"
 PORTS = ["VDDA", "VSSA", "CLK", "PHI1", "PHI1B", "PHI1E", "PHI1DB", "PHI2", "PHI2B", "PHI2E"]
@@ -91,23 +89,11 @@ def clkgen(out="build/mod"):
     tracks = route.route(top, pins, channel, keep_out)
 
     # PINS
-    for port in PORTS:
-        geo.label(top, "met2", port, tracks[port])
-    if out is not None:
-        folder = Path(out)
-        folder.mkdir(parents=True, exist_ok=True)
-        write_gds(layout, top, folder / f"{NAME}.gds")
-    return layout, top
+    return finish(layout, top, tracks, PORTS, out)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", default="build/mod", help="folder for clkgen.gds")
-    args = parser.parse_args(argv)
-    clkgen(out=args.out)
-    print(f"{NAME} in {args.out}")
-    return 0
-
+    return command(clkgen, __doc__, argv)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -1,13 +1,10 @@
 """The modulator's clocked comparator: a StrongARM latch, an SR latch of two NAND2 gates and the DOUT buffer."""
 
-import argparse
 import sys
-from pathlib import Path
 
-from ..cell import new_layout, write_gds
-from ..devices import geometry as geo
+from ..cell import new_layout
 from . import route
-from .place import Device, Pin, bank, insert
+from .place import Device, Pin, bank, command, finish, insert
 
 NAME = "comparator"
 PORTS = ["VDDA", "VSSA", "INP", "INN", "STROBE", "Y", "YB", "DOUT"]
@@ -105,23 +102,11 @@ def comparator(out="build/mod"):
     tracks = route.route(top, pins, channel)
 
     # PINS
-    for port in PORTS:
-        geo.label(top, "met2", port, tracks[port])
-    if out is not None:
-        folder = Path(out)
-        folder.mkdir(parents=True, exist_ok=True)
-        write_gds(layout, top, folder / f"{NAME}.gds")
-    return layout, top
+    return finish(layout, top, tracks, PORTS, out)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", default="build/mod", help="folder for comparator.gds")
-    args = parser.parse_args(argv)
-    comparator(out=args.out)
-    print(f"{NAME} in {args.out}")
-    return 0
-
+    return command(comparator, __doc__, argv)
 
 if __name__ == "__main__":
     sys.exit(main())

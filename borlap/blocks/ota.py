@@ -1,19 +1,17 @@
 """The modulator's fully differential two-stage Miller OTA, drawn on the matched primitives."""
 
-import argparse
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
-from ..cell import new_layout, write_gds
+from ..cell import new_layout
 from ..devices import geometry as geo
 from ..devices import mim as capacitor
 from ..devices import wires
 from ..primitives.diff_pair import diff_pair
 from ..tech import sky130 as tech
 from . import route
-from .place import Device, Pin, bank, insert, place
+from .place import Device, Pin, bank, command, finish, insert, place
 
 NAME = "ota"
 PORTS = ["VDDA", "VSSA", "INP", "INN", "OUTP", "OUTN", "CMFB", "VBCM", "VCMI", "IBIAS"]
@@ -121,27 +119,11 @@ def ota(out="build/mod"):
     tracks = route.route(top, pins, channel, keep_out)
 
     # PINS
-    for port in PORTS:
-        geo.label(top, "met2", port, tracks[port])
-    if out is not None:
-        write(layout, top, out)
-    return layout, top
-
-
-def write(layout, top, out):
-    folder = Path(out)
-    folder.mkdir(parents=True, exist_ok=True)
-    return write_gds(layout, top, folder / f"{NAME}.gds")
+    return finish(layout, top, tracks, PORTS, out)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", default="build/mod", help="folder for ota.gds and the views of its primitives")
-    args = parser.parse_args(argv)
-    ota(out=args.out)
-    print(f"{NAME} in {args.out}")
-    return 0
-
+    return command(ota, __doc__, argv)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -1,9 +1,12 @@
 """Primitives and banks placed inside a block."""
 
+import argparse
 import dataclasses
+from pathlib import Path
 
 import klayout.db as db
 
+from ..cell import write_gds
 from ..devices import geometry as geo
 from ..primitives.bank import Device, Pin, bank  # noqa: F401
 from ..tech import sky130 as tech
@@ -65,3 +68,24 @@ def insert(top, cell, x, y, pins):
     shift = db.Trans(x - corner.x, y - corner.y)
     top.insert(db.CellInstArray(cell.cell_index(), shift))
     return [Pin(pin.net, pin.metal, shift * pin.box, None if pin.x is None else pin.x + shift.disp.x) for pin in pins]
+
+
+def finish(layout, top, tracks, ports, out):
+    """Label every port on its met2 track in the top cell, and write TOP.gds into out unless out is None."""
+    for port in ports:
+        geo.label(top, "met2", port, tracks[port])
+    if out is not None:
+        folder = Path(out)
+        folder.mkdir(parents=True, exist_ok=True)
+        write_gds(layout, top, folder / f"{top.name}.gds")
+    return layout, top
+
+
+def command(generator, description, argv=None):
+    """The command line of a block generator: python -m borlap.blocks.NAME [--out FOLDER]."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--out", default="build/mod", help="folder for the block's GDS and the views of what it places")
+    args = parser.parse_args(argv)
+    _, top = generator(out=args.out)
+    print(f"{top.name} in {args.out}")
+    return 0
