@@ -13,8 +13,8 @@ The tables name the parts of the work as follows, in the order they are done:
 - issue 4: behavioural model with kT/C noise and the swing clip, spectrum analysis, psrr estimator and coefficient study (landed)
 - issue 5: OTA schematic and layout with the rows ota_gain, ota_ugbw and ota_pm, the halved-Miller fault and the timing of an integrator slice (landed)
 - issue 9: tgate_ron on the modulator's DAC gate, and the rows DR13 to DR20 of this review (landed)
-- issue 10: bootstrapped sampling switch on its deep n-well island, the Cd2 plate short and the Cs2 return to VCMO, with the switch bench
-- issue 11: clock generator, comparator, DAC gating and DOUT timing
+- issue 10: bootstrapped sampling switch on its deep n-well island, the Cd2 plate short and the Cs2 return to VCMO, with the switch bench (landed)
+- issue 11: clock generator, comparator, DAC drive and DOUT timing (landed)
 - integrator part: the two integrators with their switches and switched-capacitor CMFB, and the integrator bench
 - sdm2 part: sdm2 layout with the isolation check, the sndr, psrr, power and idle benches and the measured CI time table
 - noise part: kT/C and OTA noise sources, the 30-sample PSRR and the crossings
@@ -130,8 +130,8 @@ DR13 came from the tgate bench of issue 2. DR14 to DR17 were found by reading th
      - serious
      - The DAC gate first planned (wn 1 um, wp 2 um, l 0.15 um) read 2083 ohm at tt and 2817 ohm at ss 0.2 V below VDDA, where only its pfet conducts, against the 2000 ohm limit of tgate_ron. Two fingers and the DAC's own bias did not bring it under.
      - The DAC gate is wn 1 um, wp 3 um, l 0.15 um, and the locked row tgate_ron names it with its limit unchanged. The wp 2 um gate stays in the sweep as a drawn cell.
-     - tgate_ron on the extracted wp 3 um gate at tt, ss and ff in signoff/prims.toml (issue 9).
-     - closed: 1376, 1859 and 1050 ohm at tt, ss and ff in ``signoff run signoff/prims.toml``
+     - tgate_ron on the extracted wp 3 um gate at tt, ss and ff in signoff/prims.toml (issue 9). The same gate on the left plates of Cs1 in the dac bench, row dac_gap (issue 11).
+     - closed: 1376, 1859 and 1050 ohm at tt, ss and ff in ``signoff run signoff/prims.toml``; the plates reach their rails within 0.1 mV in the dac bench
    * - DR14
      - serious
      - A bootstrapped switch passing 0.9 V at 1.8 V needs 2.7 V on its gate, carried by a pfet whose body must follow the boosted node. In an n-well joined to the deep n-well at VDDA, that pfet's source junction is forward biased by about 0.9 V. It clamps the gate near 2.5 V and injects into the parasitic pnp every period, which the MOS model does not show.

@@ -2,7 +2,7 @@
 
 BORLAP is a Python library of SKY130 layout primitives and the analog blocks built from them. Every cell is drawn with klayout.db on our own device generators and comes with a SPICE subcircuit written from its parameters and an xschem 3.4 symbol. The library is being proved on sdm2, a fully differential, second-order, 1-bit switched-capacitor delta-sigma modulator (40 kHz band, OSR 128, fs 10.24 MHz, 1.8 V) for sensor read-out beside noisy digital logic.
 
-The device generators, the transmission gate, the guard rings, a deep n-well test cell, the common-centroid differential pair, the cascode mirror and the unit-capacitor array exist now, with a behavioural model of the modulator's loop and the spectrum, supply-rejection and idle-tone estimators that its benches will use. The first blocks of the modulator, its OTA, the bootstrapped sampling switch, the mid-rail gates of the second integrator, the clock generator and the comparator, are drawn and signed off. The other blocks do not exist yet; `signoff/pending` lists every row and cell of the specification that is not built or not met.
+The device generators, the transmission gate, the guard rings, a deep n-well test cell, the common-centroid differential pair, the cascode mirror and the unit-capacitor array exist now, with a behavioural model of the modulator's loop and the spectrum, supply-rejection and idle-tone estimators that its benches will use. The first blocks of the modulator, its OTA, the bootstrapped sampling switch, the mid-rail gates of the second integrator, the clock generator, the comparator and the DAC drive, are drawn and signed off. The other blocks do not exist yet; `signoff/pending` lists every row and cell of the specification that is not built or not met.
 
 ## Tools
 
@@ -112,7 +112,7 @@ The note OTA gives the sizing by hand, the margins with Cc and with Cc/2 before 
 
 The Cd2 plate short and the Cs2 return to VCMO of the second integrator are `tgate_wn6p0_wp12p0_l0p15_f4` and `tgate_wn4p0_wp4p0_l1p0_f2` (`borlap/blocks/midrail.py`); `benches/midrail_ron.sp` holds their RC on 0.1 and 0.2 pF below T/10 at the corners and at -40 C, 1.62 V (4.1 and 7.1 ns at ss there). The note Bootstrapped sampling switch and the mid-rail gates gives the sizing and the runs.
 
-## Clock generator and comparator
+## Clock generator, comparator and DAC drive
 
 `clkgen` makes every phase from CLK (`borlap/blocks/clkgen.py`, `xschem/clkgen.sch`, 28 transistors and two MiM delay capacitors): phi1 follows CLK high and phi2 CLK low, the early phases fall ahead of them, the complements serve the transmission gates, and PHI1DB is the bootstrapped switches' PHIB.
 
@@ -142,7 +142,13 @@ The Cd2 plate short and the Cs2 return to VCMO of the second integrator are `tga
 | dout_setup (project) | at least 5 ns before CLK falls | 27.9 | 14.2 | 36.0 |
 | dout_hold (project) | at least 5 ns after CLK falls | 69.1 | 81.9 | 61.3 |
 
-The note Clock generator, comparator and DOUT timing gives the timing at every corner and crossing and the hand checks of the gap and of the regeneration time. The DAC gating is not drawn yet.
+`dacdrive` turns phi2's complement and the held bit into the enables of the DAC gates, the wn 1 um, wp 3 um transmission gates that the integrators place beside the left plates of Cs1 and Cd2 (12 transistors, ports VDDA VSSA PHI2B Y YB D1 D1B D0 D0B; D1 and D1B enable the gates of a held 1, D0 and D0B those of a held 0). `benches/dac.sp` runs it with the clock generator, the comparator, the bootstrapped switches and the DAC gates on the left plates of Cs1:
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| dac_gap (project) | at least 1.5 ns between a DAC gate and phi1, both ways | 4.30 | 6.94 | 2.78 |
+
+The note Clock generator, comparator and DOUT timing gives the timing at every corner and crossing and the hand checks of the gap and of the regeneration time.
 
 ## Behavioural model and estimators
 

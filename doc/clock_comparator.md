@@ -97,6 +97,42 @@ benches/dout.sp runs the extracted clock generator and comparator together. The 
 
 The slowest case is ss, -40 C, 1.62 V: phi1 rises 18.5 ns after CLK and the decision takes 16.8 ns, which leaves 12.1 ns before CLK falls. The plan's estimate was about 16 ns there.
 
-## What is not built
+## DAC drive
 
-The DAC gating, the logic that turns the held bit and phi2 into the enables of the wn 1 um, wp 3 um gates on the left plates of Cs1 and Cd2, is not drawn yet. Its gates belong beside the plates they drive, so it will come with the integrators.
+The DAC is the set of wn 1 um, wp 3 um, l 0.15 um transmission gates that put VDDA or VSSA on the left plates of Cs1 and Cd2 in phi2, the gate that tgate_ron signs off near the rails (DR13). A held 1 puts VDDA on the p plates and VSSA on the n plates, a held 0 the other way, so each plate has two gates and each integrator four. The gates sit beside the plates they drive, in the integrators; `dacdrive` makes their enables once for both integrators (12 transistors, `borlap/blocks/dacdrive.py`, `xschem/dacdrive.sch`):
+
+| Output | Logic | Drives |
+|---|---|---|
+| D1 | NOR2 of PHI2B and YB: phi2 and a held 1 | the nfets of the gates from the p plates to VDDA and from the n plates to VSSA |
+| D1B | inverter of D1 | the pfets of the same gates |
+| D0 | NOR2 of PHI2B and Y: phi2 and a held 0 | the nfets of the gates from the p plates to VSSA and from the n plates to VDDA |
+| D0B | inverter of D0 | the pfets of the same gates |
+
+The NOR2 gates have 0.84 um nfets and 2 um pfets in series, the inverters 1 um and 2 um, all at 0.15 um. The enables come from phi2's complement, not from phi2, because PHI2B rises one gate ahead of phi2's fall in the clock generator: the first form, a NAND2 of PHI2 and the bit followed by an inverter, turned the gates off two gate delays after phi2 fell and left 1.02 ns before phi1 at ff on the schematic, against the 1.5 ns of non-overlap that the plan asks of the phases. The bit changes only while phi1 is high, after the strobe, so the enables cannot glitch as long as the comparator decides within phi1.
+
+The clock generator and the comparator hold 51 transistors, within the 54 of their budget. The drive's 12 come on top of that in a cell of their own, and the eight DAC gates (16 transistors) count in the integrators' budget.
+
+### Timing
+
+benches/dac.sp runs the extracted clock generator, comparator and drive with the first integrator's left plates: each plate of 0.35 pF samples its side of a 0.4 V differential input through the extracted bootstrapped switch in phi1 and goes to its rail through two extracted DAC gates in phi2, with the right plates on VCMI. The input alternates between +1 mV and -1 mV, so the bit toggles every period with the slowest decision. A gate is taken to turn on when its pfet enable falls through mid-supply and to turn off when its nfet enable does. The bench reads:
+
+- make: from phi1 falling to a gate turning on, and break: from a gate turning off to phi1 rising, each for a held 1 and a held 0; the row dac_gap takes the least of the four, at least 1.5 ns, the plan's non-overlap of the phases.
+- after switch: from PHI1DB rising, which is what turns the bootstrapped switch off (its gate stays boosted until then), to the gate turning on. It gates nothing.
+- kick: the charge that the input source gives from 5 ns before phi1 falls to 10 ns after, the larger of a held 1 and a held 0. An overlap of the sampling switch and a DAC gate would show as a few hundred fC (tests/test_dac_bench.py compares 1.5 ns of overlap with the hand value of the two resistors and the plate); without one it is the switch's own channel charge and coupling.
+- idle: the largest level on the enable that must stay off through the other's phi2, and plate error: each plate's distance from its rail 1 ns before its gate turns off.
+
+From `signoff sim signoff/mod.toml dac` on the extracted cells, and `--corner ss --at temp=-40 --at vdd=1.62` and `--corner ff --at temp=85 --at vdd=1.62` for the crossings:
+
+| Figure | tt | ss | ff | ss, -40 C, 1.62 V | ff, 85 C, 1.62 V | Row |
+|---|---|---|---|---|---|---|
+| make, held 1 / 0 (ns) | 4.31 / 4.30 | 6.94 / 6.94 | 2.78 / 2.78 | 6.47 / 6.46 | 4.35 / 4.35 | |
+| break, held 1 / 0 (ns) | 4.47 / 4.50 | 7.16 / 7.20 | 2.92 / 2.94 | 6.73 / 6.77 | 4.52 / 4.54 | |
+| dac_gap (ns) | 4.30 | 6.94 | 2.78 | 6.46 | 4.35 | at least 1.5 |
+| after switch (ns) | 2.47 | 4.45 | 1.48 | 3.39 | 2.33 | |
+| kick (fC) | 27.6 | 17.4 | 30.9 | 34.5 | 28.3 | |
+| idle enable (mV) | 7.4 | 6.9 | 7.6 | 5.3 | 6.6 | |
+| plate error (mV) | 0.001 | 0.028 | 0.004 | 0.031 | 0.079 | |
+
+The gates turn on 1.5 ns or more after the sampling switch is told to turn off, and the input source gives at most 35 fC, a tenth of what 0.35 pF moved by 0.9 V would take, so the switch and the DAC gates do not overlap. On the schematic alone dac_gap is 1.42 ns at ff, because the clock generator's gap is 1.58 ns there (see Timing above); the row holds on the extracted cells, which are what sdm2 is made of, and would not hold on the schematic. The plates settle to their rails within 0.1 mV, as the gate's 1.9 kohm at most (tgate_ron) on 0.35 pF, 0.7 ns, leaves plenty of phi2.
+
+One weakness is left: a comparator that has not decided when phi2 begins leaves Y and YB both high, both enables on and each plate between VDDA and VSSA through two gates for the whole phase. The comparator decides 1 mV within 16.8 ns at ss, -40 C, 1.62 V, well inside phi1, so only an input within microvolts of the trip point can do it, but no bench drives one.
