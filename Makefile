@@ -31,7 +31,7 @@ signoff-prims: prims
 XSCHEM_RC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_LVS := set undo_type memory; set top_is_subckt 1; set lvs_netlist 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/build/mod
 
-MOD_SCHEMATICS := ota bootstrap_switch clkgen comparator dacdrive
+MOD_SCHEMATICS := ota bootstrap_switch clkgen comparator dacdrive refs
 
 mod-cells: env
 	$(PYTHON) -m borlap.blocks.ota --out build/mod
@@ -40,6 +40,7 @@ mod-cells: env
 	$(PYTHON) -m borlap.blocks.clkgen --out build/mod
 	$(PYTHON) -m borlap.blocks.comparator --out build/mod
 	$(PYTHON) -m borlap.blocks.dacdrive --out build/mod
+	$(PYTHON) -m borlap.blocks.refs --out build/mod
 	mkdir -p $(HOME)/.xschem
 	for cell in $(MOD_SCHEMATICS); do \
 		xschem -n -s -q -x --rcfile $(XSCHEM_RC) --tcl '$(XSCHEM_LVS)' -o build/mod --netlist_filename $$cell.spice xschem/$$cell.sch || exit 1; \

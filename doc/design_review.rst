@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan for sdm2 went through one review before any design work began. That review worked from the requirements and the plan alone, by reading, hand calculation and short numpy runs of the ideal loop, and no circuit was simulated. Its fifteen findings, with overlaps merged, are the twelve entries DR1 to DR12 below, and each fix is now part of the plan. A second review came after the first primitives were signed off and gave DR13 to DR20. For every entry we give the test or run that covers it and the part of the work that brings that test.
+The plan for sdm2 went through one review before any design work began. That review worked from the requirements and the plan alone, by reading, hand calculation and short numpy runs of the ideal loop, and no circuit was simulated. Its fifteen findings, with overlaps merged, are the twelve entries DR1 to DR12 below, and each fix is now part of the plan. A second review came after the first primitives were signed off and gave DR13 to DR20, and a third, before any block was drawn, DR21 and DR22. For every entry we give the test or run that covers it and the part of the work that brings that test.
 
 Parts of the work
 -----------------
@@ -15,6 +15,7 @@ The tables name the parts of the work as follows, in the order they are done:
 - issue 9: tgate_ron on the modulator's DAC gate, and the rows DR13 to DR20 of this review (landed)
 - issue 10: bootstrapped sampling switch on its deep n-well island, the Cd2 plate short and the Cs2 return to VCMO, with the switch bench (landed)
 - issue 11: clock generator, comparator, DAC drive and DOUT timing (landed)
+- issue 17: the references, VCM and the OTAs' bias sinks, with the refs bench (landed)
 - integrator part: the two integrators with their switches and switched-capacitor CMFB, and the integrator bench
 - sdm2 part: sdm2 layout with the isolation check, the sndr, psrr, power and idle benches and the measured CI time table
 - noise part: kT/C and OTA noise sources, the 30-sample PSRR and the crossings
@@ -208,6 +209,34 @@ Issue 7 raised four cases, each of which held for the plan as then written. They
 The rule first written for case 2 reset Cd2 to VCMO and returned Cs2 to VCMO through bootstrapped switches. DR15 and DR18 replace it with the Cd2 plate short and the Cs2 return to VCMO, both through transmission gates, because these switches carry only charge that enters after the first integrator.
 
 Every open row in both tables is carried in signoff/pending, the project's pending list, until the part that covers it lands.
+
+Findings of the third review
+----------------------------
+
+The third review came when the integrators, the references and the isolation of the blocks were added to the plan, after the six primitives and the behavioural model were signed off and before any block was drawn. It worked from the requirements and the plan, by hand calculation and short ngspice runs at the corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 27 27 23 10
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - DR21
+     - serious
+     - A pfet VCM divider cannot sit in the refs deep n-well: the lower pfet's n-well would have to be at VCM, and every n-well over the deep n-well is the same n-region at VDDA. With its body on VDDA instead, VCM sits 81 to 101 mV above VDDA/2 and the divider's current spreads 6,000 to one over the corners.
+     - Two equal diode-connected long nfets, each with its body on its own source; the upper one in a p-well pocket of its own inside the refs deep n-well, fenced by an n-well ring at VDDA and tied to VCM by its own p-tap ring.
+     - Rows vcm_err and vcm_err_mc of the refs bench at tt, ss and ff, lvs of refs with VCM kept apart from VDDA, VSSA and VSUB, and the runs at ss, -40 C, 1.62 V and ff, 85 C, 1.62 V (issue 17, note References). Isolation check on refs (sdm2 part).
+     - divider closed: VCM within 1e-9 mV of VDDA/2 at every corner and crossing, 3 sigma band -2.9 to 3.5 mV over 30 samples, tracking 0.500 at 10 kHz. Isolation open, pending (mod:spec:dnw_encloses, mod:spec:rings_closed)
+   * - DR22
+     - moderate
+     - A self-biased stacked cascode at the IBIAS input holds the pin at 1.48 to 1.65 V at ss, -40 C, 1.62 V, which leaves a PMOS current source from VDDA 0 to 140 mV where it needs 0.2 to 0.3 V.
+     - A low-voltage cascode at the IBIAS input: the mirror gates on the cascode's drain, the cascode gate from its own branch.
+     - Row vibias of the refs bench (at most 0.9 V) at tt, ss and ff, and the runs at ss, -40 C, 1.62 V and ff, 85 C, 1.62 V with IBIAS fed through a PMOS mirror from VDDA (issue 17, note References).
+     - closed: 0.64 to 0.68 V at the corners, 0.715 V at ss, -40 C, 1.62 V and 0.604 V at ff, 85 C, 1.62 V through the PMOS mirror, whose output then gives 9.95 and 9.98 uA
 
 Notes on the plan
 -----------------

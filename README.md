@@ -2,7 +2,7 @@
 
 BORLAP is a Python library of SKY130 layout primitives and the analog blocks built from them. Every cell is drawn with klayout.db on our own device generators and comes with a SPICE subcircuit written from its parameters and an xschem 3.4 symbol. The library is being proved on sdm2, a fully differential, second-order, 1-bit switched-capacitor delta-sigma modulator (40 kHz band, OSR 128, fs 10.24 MHz, 1.8 V) for sensor read-out beside noisy digital logic.
 
-The device generators, the transmission gate, the guard rings, a deep n-well test cell, the common-centroid differential pair, the cascode mirror and the unit-capacitor array exist now, with a behavioural model of the modulator's loop and the spectrum, supply-rejection and idle-tone estimators that its benches will use. The first blocks of the modulator, its OTA, the bootstrapped sampling switch, the mid-rail gates of the second integrator, the clock generator, the comparator and the DAC drive, are drawn and signed off. The other blocks do not exist yet; `signoff/pending` lists every row and cell of the specification that is not built or not met.
+The device generators, the transmission gate, the guard rings, a deep n-well test cell, the common-centroid differential pair, the cascode mirror and the unit-capacitor array exist now, with a behavioural model of the modulator's loop and the spectrum, supply-rejection and idle-tone estimators that its benches will use. The first blocks of the modulator, its OTA, the bootstrapped sampling switch, the mid-rail gates of the second integrator, the clock generator, the comparator, the DAC drive and the references, are drawn and signed off. The other blocks do not exist yet; `signoff/pending` lists every row and cell of the specification that is not built or not met.
 
 ## Tools
 
@@ -149,6 +149,19 @@ The Cd2 plate short and the Cs2 return to VCMO of the second integrator are `tga
 | dac_gap (project) | at least 1.5 ns between a DAC gate and phi1, both ways | 4.30 | 6.94 | 2.78 |
 
 The note Clock generator, comparator and DOUT timing gives the timing at every corner and crossing and the hand checks of the gap and of the regeneration time.
+
+## References
+
+`refs` makes VCM, the VDDA/2 node that is the VCM pin and VCMO inside, from two equal diode-connected 1 x 8 um nfets, the upper one in a p-well pocket of its own tied to VCM, with 1.18 pF of MiM decoupling split between VDDA and VSSA. It takes the 10 uA fed into IBIAS into a low-voltage cascode mirror and sinks 3.75 uA from each OTA's IBIAS pin (12 transistors, ports VDDA VSSA VSUB IBIAS VCM IB1 IB2). The VCM pin is for a driver's common-mode input only and takes no DC load. `benches/refs.sp` loads each output with the OTA's own pfet diode:
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| vcm_err (project) | VCM within 10 mV of VDDA/2 | 0.000 | 0.000 | 0.000 |
+| vcm_err_mc (project) | the same, three sigma of 30 samples | -2.9 to 3.5 | -2.9 to 3.5 | -2.9 to 3.5 |
+| vibias (project) | IBIAS pin at most 0.9 V at 10 uA | 0.655 | 0.642 | 0.678 |
+| ib1_err, ib2_err (project) | each bias within 5% of 3.75 uA | 0.00 | -0.01 | 0.01 |
+
+The note References gives the sizing by hand, the crossings with IBIAS fed through a PMOS mirror, and the compliance of every output.
 
 ## Behavioural model and estimators
 
