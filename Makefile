@@ -29,9 +29,9 @@ signoff-prims: prims
 # The modulator's cells and the views of the primitives they place, then the blocks' LVS netlists from xschem. xschem needs
 # a .xschem folder in HOME, and undo kept in memory where several runs start together.
 XSCHEM_RC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-XSCHEM_LVS := set undo_type memory; set top_is_subckt 1; set lvs_netlist 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/build/mod
+XSCHEM_LVS := set undo_type memory; set top_is_subckt 1; set lvs_netlist 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/build/mod:$(CURDIR)/xschem
 
-MOD_SCHEMATICS := ota bootstrap_switch clkgen comparator dacdrive refs
+MOD_SCHEMATICS := ota bootstrap_switch clkgen comparator dacdrive refs int1 int2
 
 mod-cells: env
 	$(PYTHON) -m borlap.blocks.ota --out build/mod
@@ -41,6 +41,7 @@ mod-cells: env
 	$(PYTHON) -m borlap.blocks.comparator --out build/mod
 	$(PYTHON) -m borlap.blocks.dacdrive --out build/mod
 	$(PYTHON) -m borlap.blocks.refs --out build/mod
+	$(PYTHON) -m borlap.blocks.integrator --out build/mod
 	mkdir -p $(HOME)/.xschem
 	for cell in $(MOD_SCHEMATICS); do \
 		xschem -n -s -q -x --rcfile $(XSCHEM_RC) --tcl '$(XSCHEM_LVS)' -o build/mod --netlist_filename $$cell.spice xschem/$$cell.sch || exit 1; \

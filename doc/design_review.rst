@@ -16,7 +16,7 @@ The tables name the parts of the work as follows, in the order they are done:
 - issue 10: bootstrapped sampling switch on its deep n-well island, the Cd2 plate short and the Cs2 return to VCMO, with the switch bench (landed)
 - issue 11: clock generator, comparator, DAC drive and DOUT timing (landed)
 - issue 17: the references, VCM and the OTAs' bias sinks, with the refs bench (landed)
-- integrator part: the two integrators with their switches and switched-capacitor CMFB, and the integrator bench
+- issue 18: the two integrators with their switches and switched-capacitor CMFB, and the integrator bench (drawn; three rows pending)
 - sdm2 part: sdm2 layout with the isolation check, the sndr, psrr, power and idle benches and the measured CI time table
 - noise part: kT/C and OTA noise sources, the 30-sample PSRR and the crossings
 - aggressor part: aggressor bench
@@ -89,7 +89,7 @@ Findings of the first review
      - About 250 transistors at about 0.2 s per period put CI at about 280 CPU minutes, which is about 140 minutes on two cores. That is over the 60-minute budget and CI's hard limit.
      - The cost per period is measured on an integrator slice and on sdm2. sdm2 stays at or below 200 transistors, and the psrr bench carries no trnoise. The open-unit fault moves to a typical corner if needed. CI prints its total and the two-core projection.
      - Integrator slice timing (issue 5). Transistor budgets of the switches (issue 10) and of the clock generator and comparator (issue 11). Transistor count, measured CI time table and printed total (sdm2 part).
-     - open: the slice of the extracted OTA with the first integrator's switches and capacitors, 117 transistors, costs 0.335 s per period with ngspice's defaults and 0.273 s with the plan's faster options, 2.9 and 2.3 ms per transistor and period, 2.5 to 3 times the plan's figure (note OTA). The bootstrapped switch has 10 transistors, the clock generator 28 and the comparator 23, within their budgets of 10 and 54. The CI table is rebuilt in the sdm2 part.
+     - open: the slice of the extracted OTA with the first integrator's switches and capacitors, 117 transistors, costs 0.335 s per period with ngspice's defaults and 0.273 s with the plan's faster options, 2.9 and 2.3 ms per transistor and period, 2.5 to 3 times the plan's figure (note OTA). The bootstrapped switch has 10 transistors, the clock generator 28 and the comparator 23, within their budgets of 10 and 54. The integrator bench, 386 transistors, costs 0.47 to 0.55 s per period, and the CI table rebuilt on it comes to about 730 CPU minutes, over the budget; int1 has 135 transistors and int2 151 against 90 each, and the blocks so far 384 against the plan's 200 (note Integrators).
    * - DR10
      - moderate
      - Ideal SQNR at -6 dBFS is 84 dB on records of 2^18 samples, not 87 dB. The 87 dB came from one 16,384-sample record with a symmetric Hann window.
@@ -144,7 +144,7 @@ DR13 came from the tgate bench of issue 2. DR14 to DR17 were found by reading th
      - Resetting the left plates of Cd2 to VSSA in phi1 steps their common mode by VDDA/2 each period. The second OTA's virtual grounds then settle at VCMI + Cd2/(Cs2 + Cd2) x VDDA/2, which is 0.25 + (0.1/0.3) x 0.81 = 0.52 V at 1.62 V. At ss and -40 C the input pair needs 1.08 V, which leaves the tail about 0.02 V. Only that crossing shows it.
      - The two left plates of Cd2 are shorted to each other in phi1, and the left plates of Cs2 return to VCMO in phi2 (DR18), both through transmission gates, so no left plate changes its common mode between the phases and no bootstrapped VCMO switch is needed.
      - Plate-short and VCMO gates sized for RC below T/10 at ss, -40 C, 1.62 V, rows cd2_short_rc and cs2_return_rc (issue 10). The integrator bench prints the second OTA's input common mode at every corner (integrator part) and at the crossings (noise part).
-     - gates closed: RC 4.1 ns (Cd2 short) and 7.1 ns (Cs2 return) at ss, -40 C, 1.62 V against 9.77 ns. Common mode open, pending (mod:spec:in2_cm_dev)
+     - gates closed: RC 4.1 ns (Cd2 short) and 7.1 ns (Cs2 return) at ss, -40 C, 1.62 V against 9.77 ns. Common mode open: the integrator bench (row in2_cm_dev) reads 84, 47 and 142 mV at tt, ss and ff, and 112 mV at ss, -40 C, 1.62 V, because int1's output common mode sits 70 to 150 mV below VCMO (note Integrators), pending (mod:spec:in2_cm_dev)
    * - DR16
      - serious
      - A transient has no device noise unless sources are added, and the sndr bench carried only kT/C sources. With 49 uV of OTA flicker noise instead of 14 uV, the true SNDR at -6 dBFS is about 79.5 dB while the bench reads about 83 dB and passes the 80 dB stretch row.
@@ -161,8 +161,8 @@ DR13 came from the tgate bench of issue 2. DR14 to DR17 were found by reading th
      - moderate
      - With Cd2 and Cs2 both on floating plate shorts, neither carries common-mode charge. The second OTA's input common mode is then restored only through the 3 to 15 fF on each shorted node, with a time constant of 21 to 78 periods, and is still 48 to 165 mV high when the 4,096-sample record starts after a start-up.
      - The left plates of Cs2 return to VCMO in phi2. The common mode of v1 is VCMO, so this brings no step, and Cs2 pins the inputs to VCMI with a time constant of about 2.5 periods. The Cd2 short stays.
-     - Integrator bench: recovery of the second OTA's input common mode to within 10 mV of VCMI inside the 100 warm-up periods, from a start with the CMFB control at a rail (integrator part).
-     - open, pending (mod:spec:cm_recovery, mod:spec:in2_cm_dev)
+     - Integrator bench: recovery of the second OTA's input common mode to within 10 mV of VCMI inside the 100 warm-up periods, from a start with the CMFB control at a rail (integrator part). Rows cm_recovery and in2_cm_dev, and the fault int2_floating_cs2 (issue 18).
+     - open: the Cs2 return is drawn in int2, but the output common mode of both integrators never comes within 10 mV of VCMO (69 to 153 mV below it), which keeps in2_cm_dev over its limit at tt and ff, so the fault cannot be caught yet; pending (mod:spec:cm_recovery, mod:spec:in2_cm_dev, mod:faults:int2_floating_cs2)
    * - DR19
      - moderate
      - The sndr bench now carries the OTA's noise and the model only kT/C. With 49 uV of flicker noise the bench reads about 79.5 dB and the model 83.1 dB, so an exact model fails the 3 dB comparison.

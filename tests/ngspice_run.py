@@ -40,14 +40,15 @@ def copy_kit(folder, reference=False):
 
 
 def xschem_netlist(folder, cell):
-    """xschem/CELL.sch netlisted into folder/CELL.spice as the Makefile does, with the symbols in folder on the
-    library path and a HOME of its own; returns the netlist's path."""
+    """xschem/CELL.sch netlisted into folder/CELL.spice as the Makefile does, with the symbols in folder and in
+    xschem/ on the library path and a HOME of its own; returns the netlist's path."""
     folder = Path(folder)
     home = folder / "home"
     (home / ".xschem").mkdir(parents=True, exist_ok=True)
     rcfile = Path(os.environ.get("PDK_ROOT", "/nokit")) / "sky130A" / "libs.tech" / "xschem" / "xschemrc"
-    tcl = f"set undo_type memory; set top_is_subckt 1; set lvs_netlist 1; append XSCHEM_LIBRARY_PATH :{folder}"
-    schematic = Path(__file__).resolve().parents[1] / "xschem" / f"{cell}.sch"
+    sources = Path(__file__).resolve().parents[1] / "xschem"
+    tcl = f"set undo_type memory; set top_is_subckt 1; set lvs_netlist 1; append XSCHEM_LIBRARY_PATH :{folder}:{sources}"
+    schematic = sources / f"{cell}.sch"
     done = subprocess.run([shutil.which("xschem") or "xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile), "--tcl", tcl,
                            "-o", str(folder), "--netlist_filename", f"{cell}.spice", str(schematic)],
                           env={**os.environ, "HOME": str(home)}, capture_output=True, text=True, timeout=120)

@@ -2,7 +2,7 @@
 
 BORLAP is a Python library of SKY130 layout primitives and the analog blocks built from them. Every cell is drawn with klayout.db on our own device generators and comes with a SPICE subcircuit written from its parameters and an xschem 3.4 symbol. The library is being proved on sdm2, a fully differential, second-order, 1-bit switched-capacitor delta-sigma modulator (40 kHz band, OSR 128, fs 10.24 MHz, 1.8 V) for sensor read-out beside noisy digital logic.
 
-The device generators, the transmission gate, the guard rings, a deep n-well test cell, the common-centroid differential pair, the cascode mirror and the unit-capacitor array exist now, with a behavioural model of the modulator's loop and the spectrum, supply-rejection and idle-tone estimators that its benches will use. The first blocks of the modulator, its OTA, the bootstrapped sampling switch, the mid-rail gates of the second integrator, the clock generator, the comparator, the DAC drive and the references, are drawn and signed off. The other blocks do not exist yet; `signoff/pending` lists every row and cell of the specification that is not built or not met.
+The device generators, the transmission gate, the guard rings, a deep n-well test cell, the common-centroid differential pair, the cascode mirror and the unit-capacitor array exist now, with a behavioural model of the modulator's loop and the spectrum, supply-rejection and idle-tone estimators that its benches will use. The first blocks of the modulator, its OTA, the bootstrapped sampling switch, the mid-rail gates of the second integrator, the clock generator, the comparator, the DAC drive, the references and the two integrators, are drawn; the integrators' common mode is not yet within its rows. The other blocks do not exist yet; `signoff/pending` lists every row and cell of the specification that is not built or not met.
 
 ## Tools
 
@@ -162,6 +162,18 @@ The note Clock generator, comparator and DOUT timing gives the timing at every c
 | ib1_err, ib2_err (project) | each bias within 5% of 3.75 uA | 0.00 | -0.01 | 0.01 |
 
 The note References gives the sizing by hand, the crossings with IBIAS fed through a PMOS mirror, and the compliance of every output.
+
+## Integrators
+
+`int1` and `int2` come from one generator, `borlap/blocks/integrator.py`, with `xschem/int1.sch` and `xschem/int2.sch` as their LVS references. Each holds an `ota`, a common-centroid capacitor array with both sides (int1 1:4:1:4 of 0.35 pF units, int2 2:1:4:2:1:4 of 0.1 pF units), the bootstrapped sampling switches outside its deep n-well at the input edge, the DAC gates on the left plates of Cs1 or Cd2, int2's Cs2 return and Cd2 short, right-plate nfets and a switched-capacitor CMFB (ports VDDA VSSA VSUB INP INN VCMO IBIAS, the seven phases, D1 D1B D0 D0B, OUTP OUTN). `benches/integrator.sp` runs both in their loop with the comparator, the clock generator, the DAC drive and refs:
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| settle (project) | at most 0.05% after the largest DAC step | 0.022 | 0.009 | 0.073, unmet |
+| cm_recovery (project) | output common mode within 10 mV of VCMO in at most 100 periods | not within 10 mV, unmet | unmet | unmet |
+| in2_cm_dev (project) | second OTA's input common mode within 50 mV of VCMI | 84, unmet | 47 | 142, unmet |
+
+The three unmet figures stand in signoff/pending. The note Integrators gives the sizing, the floor plan, the analysis of the common-mode offset, the model comparison and the measured simulation cost.
 
 ## Behavioural model and estimators
 
