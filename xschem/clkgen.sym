@@ -7,13 +7,13 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -80 -90 80 -90 80 90 -80 90 -80 -90 {}
-B 5 -2.5 -112.5 2.5 -107.5 {name=VDDA dir=inout}
-L 4 0 -110 0 -90 {}
-T {VDDA} 4 -86 1 0 0.2 0.2 {}
-B 5 -2.5 107.5 2.5 112.5 {name=VSSA dir=inout}
-L 4 0 110 0 90 {}
-T {VSSA} -4 86 1 1 0.2 0.2 {}
+P 4 5 -80 -80 80 -80 80 80 -80 80 -80 -80 {}
+B 5 -2.5 -102.5 2.5 -97.5 {name=VDDA dir=inout}
+L 4 0 -100 0 -80 {}
+T {VDDA} 4 -76 1 0 0.2 0.2 {}
+B 5 -2.5 97.5 2.5 102.5 {name=VSSA dir=inout}
+L 4 0 100 0 80 {}
+T {VSSA} -4 76 1 1 0.2 0.2 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=CLK dir=in}
 L 4 -100 0 -80 0 {}
 T {CLK} -76 -6 0 0 0.2 0.2 {}
@@ -38,5 +38,5 @@ T {PHI2B} 76 34 0 1 0.2 0.2 {}
 B 5 97.5 57.5 102.5 62.5 {name=PHI2E dir=out}
 L 4 100 60 80 60 {}
 T {PHI2E} 76 54 0 1 0.2 0.2 {}
-T {@symname} -80 -110 0 0 0.25 0.25 {}
-T {@name} -80 95 0 0 0.25 0.25 {}
+T {@symname} -80 -100 0 0 0.25 0.25 {}
+T {@name} -80 85 0 0 0.25 0.25 {}

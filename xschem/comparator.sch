@@ -127,3 +127,4 @@ C {lab_pin.sym} 1920 -130 0 1 {name=l89 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1880 -100 0 0 {name=l90 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 1920 -70 0 1 {name=l91 sig_type=std_logic lab=DOUT}
 C {lab_pin.sym} 1920 -100 0 1 {name=l92 sig_type=std_logic lab=VDDA}
+T {Drawn by python -m borlap.blocks.schematic from the tables of borlap/blocks/comparator.py} -600 -1300 0 0 0.4 0.4 {}

@@ -7,16 +7,16 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -80 -170 80 -170 80 170 -80 170 -80 -170 {}
-B 5 -2.5 -192.5 2.5 -187.5 {name=VDDA dir=inout}
-L 4 0 -190 0 -170 {}
-T {VDDA} 4 -166 1 0 0.2 0.2 {}
-B 5 -2.5 187.5 2.5 192.5 {name=VSSA dir=inout}
-L 4 0 190 0 170 {}
-T {VSSA} -4 166 1 1 0.2 0.2 {}
-B 5 37.5 187.5 42.5 192.5 {name=VSUB dir=inout}
-L 4 40 190 40 170 {}
-T {VSUB} 36 166 1 1 0.2 0.2 {}
+P 4 5 -80 -160 80 -160 80 160 -80 160 -80 -160 {}
+B 5 -2.5 -182.5 2.5 -177.5 {name=VDDA dir=inout}
+L 4 0 -180 0 -160 {}
+T {VDDA} 4 -156 1 0 0.2 0.2 {}
+B 5 -2.5 177.5 2.5 182.5 {name=VSSA dir=inout}
+L 4 0 180 0 160 {}
+T {VSSA} -4 156 1 1 0.2 0.2 {}
+B 5 37.5 177.5 42.5 182.5 {name=VSUB dir=inout}
+L 4 40 180 40 160 {}
+T {VSUB} 36 156 1 1 0.2 0.2 {}
 B 5 -102.5 -142.5 -97.5 -137.5 {name=INP dir=in}
 L 4 -100 -140 -80 -140 {}
 T {INP} -76 -146 0 0 0.2 0.2 {}
@@ -26,7 +26,7 @@ T {INN} -76 -126 0 0 0.2 0.2 {}
 B 5 -102.5 -102.5 -97.5 -97.5 {name=VCMO dir=in}
 L 4 -100 -100 -80 -100 {}
 T {VCMO} -76 -106 0 0 0.2 0.2 {}
-B 5 -102.5 -82.5 -97.5 -77.5 {name=IBIAS dir=inout}
+B 5 -102.5 -82.5 -97.5 -77.5 {name=IBIAS dir=in}
 L 4 -100 -80 -80 -80 {}
 T {IBIAS} -76 -86 0 0 0.2 0.2 {}
 B 5 -102.5 -62.5 -97.5 -57.5 {name=PHI1 dir=in}
@@ -68,5 +68,5 @@ T {OUTP} 76 -16 0 1 0.2 0.2 {}
 B 5 97.5 7.5 102.5 12.5 {name=OUTN dir=out}
 L 4 100 10 80 10 {}
 T {OUTN} 76 4 0 1 0.2 0.2 {}
-T {@symname} -80 -190 0 0 0.25 0.25 {}
-T {@name} -80 175 0 0 0.25 0.25 {}
+T {@symname} -80 -180 0 0 0.25 0.25 {}
+T {@name} -80 165 0 0 0.25 0.25 {}

@@ -9,21 +9,21 @@ C {iopin.sym} -600 -1170 0 0 {name=p2 lab=VSSA}
 C {iopin.sym} -600 -1140 0 0 {name=p3 lab=VSUB}
 C {ipin.sym} -600 -1110 0 0 {name=p4 lab=INP}
 C {ipin.sym} -600 -1080 0 0 {name=p5 lab=INN}
-C {opin.sym} -600 -1050 0 0 {name=p6 lab=OUTP}
-C {opin.sym} -600 -1020 0 0 {name=p7 lab=OUTN}
-C {ipin.sym} -600 -990 0 0 {name=p8 lab=VCMO}
-C {iopin.sym} -600 -960 0 0 {name=p9 lab=IBIAS}
-C {ipin.sym} -600 -930 0 0 {name=p10 lab=PHI1}
-C {ipin.sym} -600 -900 0 0 {name=p11 lab=PHI1B}
-C {ipin.sym} -600 -870 0 0 {name=p12 lab=PHI1E}
-C {ipin.sym} -600 -840 0 0 {name=p13 lab=PHI1DB}
-C {ipin.sym} -600 -810 0 0 {name=p14 lab=PHI2}
-C {ipin.sym} -600 -780 0 0 {name=p15 lab=PHI2B}
-C {ipin.sym} -600 -750 0 0 {name=p16 lab=PHI2E}
-C {ipin.sym} -600 -720 0 0 {name=p17 lab=D1}
-C {ipin.sym} -600 -690 0 0 {name=p18 lab=D1B}
-C {ipin.sym} -600 -660 0 0 {name=p19 lab=D0}
-C {ipin.sym} -600 -630 0 0 {name=p20 lab=D0B}
+C {ipin.sym} -600 -1050 0 0 {name=p6 lab=VCMO}
+C {ipin.sym} -600 -1020 0 0 {name=p7 lab=IBIAS}
+C {ipin.sym} -600 -990 0 0 {name=p8 lab=PHI1}
+C {ipin.sym} -600 -960 0 0 {name=p9 lab=PHI1B}
+C {ipin.sym} -600 -930 0 0 {name=p10 lab=PHI1E}
+C {ipin.sym} -600 -900 0 0 {name=p11 lab=PHI1DB}
+C {ipin.sym} -600 -870 0 0 {name=p12 lab=PHI2}
+C {ipin.sym} -600 -840 0 0 {name=p13 lab=PHI2B}
+C {ipin.sym} -600 -810 0 0 {name=p14 lab=PHI2E}
+C {ipin.sym} -600 -780 0 0 {name=p15 lab=D1}
+C {ipin.sym} -600 -750 0 0 {name=p16 lab=D1B}
+C {ipin.sym} -600 -720 0 0 {name=p17 lab=D0}
+C {ipin.sym} -600 -690 0 0 {name=p18 lab=D0B}
+C {opin.sym} -600 -660 0 0 {name=p19 lab=OUTP}
+C {opin.sym} -600 -630 0 0 {name=p20 lab=OUTN}
 C {ota.sym} 0 400 0 0 {name=XOTA}
 C {lab_pin.sym} 0 320 0 0 {name=l1 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} -10 480 0 0 {name=l2 sig_type=std_logic lab=VSSA}
@@ -202,3 +202,4 @@ C {lab_pin.sym} 620 2270 0 1 {name=l148 sig_type=std_logic lab=rn}
 C {lab_pin.sym} 580 2300 0 0 {name=l149 sig_type=std_logic lab=PHI2E}
 C {lab_pin.sym} 620 2330 0 1 {name=l150 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 620 2300 0 1 {name=l151 sig_type=std_logic lab=VSSA}
+T {Drawn by python -m borlap.blocks.schematic from the tables of borlap/blocks/integrator.py} -600 -1300 0 0 0.4 0.4 {}

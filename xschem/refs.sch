@@ -77,3 +77,4 @@ C {lab_pin.sym} -100 680 0 0 {name=l50 sig_type=std_logic lab=VDDA}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 650 0 0 {name=CDL model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100 620 0 0 {name=l51 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 100 680 0 0 {name=l52 sig_type=std_logic lab=VSSA}
+T {Drawn by python -m borlap.blocks.schematic from the tables of borlap/blocks/refs.py} -600 -1300 0 0 0.4 0.4 {}

@@ -10,21 +10,11 @@ from ..devices import mim as capacitor
 from ..devices import wires
 from ..tech import sky130 as tech
 from . import route
-from .place import Device, Pin, bank, command, finish, insert
+from .gates import inverter, nor
+from .place import Pin, command, finish, insert, supplied
 
 NAME = "clkgen"
 PORTS = ["VDDA", "VSSA", "CLK", "PHI1", "PHI1B", "PHI1E", "PHI1DB", "PHI2", "PHI2B", "PHI2E"]
-
-
-def inverter(name, a, y, wn, wp, ln=0.15, lp=0.15):
-    return [Device(f"{name}N", "nfet", wn, ln, 1, y, a, "VSSA")], [Device(f"{name}P", "pfet", wp, lp, 1, y, a, "VDDA")]
-
-
-def nor(name, a, b, y):
-    nmos = [Device(f"{name}NA", "nfet", 0.42, 0.15, 1, y, a, "VSSA"), Device(f"{name}NB", "nfet", 0.42, 0.15, 1, y, b, "VSSA")]
-    pmos = [Device(f"{name}PA", "pfet", 1.0, 0.15, 1, f"{name.lower()}m", a, "VDDA"),
-            Device(f"{name}PB", "pfet", 1.0, 0.15, 1, y, b, f"{name.lower()}m")]
-    return nmos, pmos
 
 
 def phase(k, clock, other):
@@ -58,10 +48,8 @@ def clkgen(out="build/mod"):
     # PLACE
     layout = new_layout()
     top = layout.create_cell(NAME)
-    nbank, npins, nring = bank(layout, f"{NAME}_nmos", "nfet", NMOS, pitch=route.RISER_PITCH)
-    pbank, ppins, pring = bank(layout, f"{NAME}_pmos", "pfet", PMOS, pitch=route.RISER_PITCH)
-    npins.append(Pin("VSSA", "met1", nring.sides["top"]))
-    ppins.append(Pin("VDDA", "met1", pring.sides["bottom"]))
+    nbank, npins = supplied(layout, f"{NAME}_nmos", "nfet", NMOS)
+    pbank, ppins = supplied(layout, f"{NAME}_pmos", "pfet", PMOS)
     channel = route.Channel(0, TRACKS, {"VDDA": SUPPLY_TRACK, "VSSA": SUPPLY_TRACK})
     pins = insert(top, nbank, 0, -GAP - nbank.bbox().height(), npins)
     # The banks' risers have fixed places, so the pfet bank sits beyond the nfet bank's end

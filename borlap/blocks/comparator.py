@@ -4,7 +4,7 @@ import sys
 
 from ..cell import new_layout
 from . import route
-from .place import Device, Pin, bank, command, finish, insert
+from .place import Device, command, finish, insert, supplied
 
 NAME = "comparator"
 PORTS = ["VDDA", "VSSA", "INP", "INN", "STROBE", "Y", "YB", "DOUT"]
@@ -74,12 +74,7 @@ def comparator(out="build/mod"):
     for part, kind, devices in (("input_nmos", "nfet", INPUT_NMOS), ("latch_nmos", "nfet", LATCH_NMOS),
                                 ("latch_pmos", "pfet", LATCH_PMOS), ("logic_nmos", "nfet", LOGIC_NMOS),
                                 ("logic_pmos", "pfet", LOGIC_PMOS)):
-        cell, found, ring = bank(layout, f"{NAME}_{part}", kind, devices, pitch=route.RISER_PITCH)
-        if kind == "nfet":
-            found.append(Pin("VSSA", "met1", ring.sides["top"]))
-        else:
-            found.append(Pin("VDDA", "met1", ring.sides["bottom"]))
-        banks[part] = cell, found
+        banks[part] = supplied(layout, f"{NAME}_{part}", kind, devices)
 
     def put(part, x):
         cell, found = banks[part]

@@ -7,7 +7,8 @@ import sys
 from ..cell import new_layout
 from ..primitives.tgate import tgate
 from . import route
-from .place import Device, Pin, bank, finish, insert
+from .gates import inverter, nor
+from .place import finish, insert, supplied
 
 NAME = "dacdrive"
 PORTS = ["VDDA", "VSSA", "PHI2B", "Y", "YB", "D1", "D1B", "D0", "D0B"]
@@ -17,24 +18,12 @@ PORTS = ["VDDA", "VSSA", "PHI2B", "Y", "YB", "D1", "D1B", "D0", "D0B"]
 DAC_GATE = dict(wn=1.0, wp=3.0, l=0.15)
 
 
-def nor(name, a, b, y, inner):
-    """y = not (a or b), with b on the pfet at VDDA and a on the pfet at y."""
-    nmos = [Device(f"{name}NA", "nfet", 0.84, 0.15, 1, y, a, "VSSA"), Device(f"{name}NB", "nfet", 0.84, 0.15, 1, y, b, "VSSA")]
-    pmos = [Device(f"{name}PA", "pfet", 2.0, 0.15, 1, y, a, inner),
-            Device(f"{name}PB", "pfet", 2.0, 0.15, 1, inner, b, "VDDA")]
-    return nmos, pmos
-
-
-def inverter(name, a, y):
-    return [Device(f"{name}N", "nfet", 1.0, 0.15, 1, y, a, "VSSA")], [Device(f"{name}P", "pfet", 2.0, 0.15, 1, y, a, "VDDA")]
-
-
 # DEVICES: each nfet enable is a NOR2 of phi2's complement and the other bit, and each pfet enable its inverse. The
 # complement rises one gate ahead of phi2's fall in the clock generator, so the enables turn off no later than phi2
 # does and the non-overlap of the phases carries over to the DAC gates. PHI2B is on the pfet next to the output, so
 # the bit, settled before phi2, has charged the inner node already.
-STAGES = [nor("O1", "PHI2B", "YB", "D1", "s1"), inverter("I1", "D1", "D1B"),
-          nor("O0", "PHI2B", "Y", "D0", "s0"), inverter("I0", "D0", "D0B")]
+STAGES = [nor("O1", "YB", "PHI2B", "D1", 0.84, 2.0, "s1"), inverter("I1", "D1", "D1B", 1.0, 2.0),
+          nor("O0", "Y", "PHI2B", "D0", 0.84, 2.0, "s0"), inverter("I0", "D0", "D0B", 1.0, 2.0)]
 NMOS = [device for nmos, _ in STAGES for device in nmos]
 PMOS = [device for _, pmos in STAGES for device in pmos]
 
@@ -48,10 +37,8 @@ def dacdrive(out="build/mod"):
     # PLACE: the banks side by side, so that their risers, which have fixed places, never meet
     layout = new_layout()
     top = layout.create_cell(NAME)
-    nbank, npins, nring = bank(layout, f"{NAME}_nmos", "nfet", NMOS, pitch=route.RISER_PITCH)
-    pbank, ppins, pring = bank(layout, f"{NAME}_pmos", "pfet", PMOS, pitch=route.RISER_PITCH)
-    npins.append(Pin("VSSA", "met1", nring.sides["top"]))
-    ppins.append(Pin("VDDA", "met1", pring.sides["bottom"]))
+    nbank, npins = supplied(layout, f"{NAME}_nmos", "nfet", NMOS)
+    pbank, ppins = supplied(layout, f"{NAME}_pmos", "pfet", PMOS)
     channel = route.Channel(0, TRACKS, {"VDDA": SUPPLY_TRACK, "VSSA": SUPPLY_TRACK})
     pins = insert(top, nbank, 0, -GAP - nbank.bbox().height(), npins)
     pins += insert(top, pbank, nbank.bbox().width() + GAP, channel.top + GAP, ppins)

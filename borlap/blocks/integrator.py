@@ -20,7 +20,7 @@ from .bootstrap_switch import bootstrap_switch
 from .dacdrive import DAC_GATE
 from .midrail import CD2_SHORT, CS2_RETURN
 from .ota import ota
-from .place import Device, Pin, bank, finish, insert, place
+from .place import Device, Pin, finish, insert, place, supplied
 
 PORTS = ["VDDA", "VSSA", "VSUB", "INP", "INN", "VCMO", "IBIAS", "PHI1", "PHI1B", "PHI1E", "PHI1DB", "PHI2", "PHI2B",
          "PHI2E", "D1", "D1B", "D0", "D0B", "OUTP", "OUTN"]
@@ -314,9 +314,7 @@ def integrator(name, out="build/mod"):
     # ROW: from the OTA's left edge on, in the gaps between the array's risers
     rows = [gate_row(layout, cells[row[0].cell], row, f"{name}_gates{index}")
             for index, row in enumerate(gate_rows(name), 1)]
-    right, right_pins, ring = bank(layout, f"{name}_right", "nfet", transistors, pitch=PITCH)
-    right_pins.append(Pin("VSSA", "met1", ring.sides["top"]))
-    rows.append((right, right_pins))
+    rows.append(supplied(layout, f"{name}_right", "nfet", transistors, pitch=PITCH))
     mims = [capacitor.mim(layout, plate.side, plate.side).met3 for plate in plates]
     widths = [cell.bbox().width() for cell, _ in rows] + [met3.width() + 2 * CLEAR for met3 in mims]
     lefts = first_fit(widths, x_ota, windows)

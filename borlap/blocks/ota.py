@@ -11,7 +11,7 @@ from ..devices import wires
 from ..primitives.diff_pair import diff_pair
 from ..tech import sky130 as tech
 from . import route
-from .place import Device, Pin, bank, command, finish, insert, place
+from .place import Device, Pin, command, finish, insert, place, supplied
 
 NAME = "ota"
 PORTS = ["VDDA", "VSSA", "INP", "INN", "OUTP", "OUTN", "CMFB", "VBCM", "VCMI", "IBIAS"]
@@ -68,10 +68,8 @@ def ota(out="build/mod"):
         "fixed": (source, {"DA": "OUTP", "DB": "OUTN", "GA": "IBIAS", "GB": "IBIAS", "S": "VDDA", "B": "VDDA"}),
         "cmfb": (source, {"DA": "OUTP", "DB": "OUTN", "GA": "CMFB", "GB": "CMFB", "S": "VDDA", "B": "VDDA"}),
     }
-    pbank, ppins, pring = bank(layout, "ota_pmos", "pfet", PMOS)
-    nbank, npins, nring = bank(layout, "ota_nmos", "nfet", NMOS)
-    ppins.append(Pin("VDDA", "met1", pring.sides["bottom"]))
-    npins.append(Pin("VSSA", "met1", nring.sides["top"]))
+    pbank, ppins = supplied(layout, "ota_pmos", "pfet", PMOS, pitch=None)
+    nbank, npins = supplied(layout, "ota_nmos", "nfet", NMOS, pitch=None)
     miller = capacitor.mim(layout, MILLER, MILLER)
 
     channel = route.Channel(0, TRACKS, {"VDDA": SUPPLY_TRACK, "VSSA": SUPPLY_TRACK})

@@ -8,6 +8,7 @@ import klayout.db as db
 
 from ..cell import write_gds
 from ..devices import geometry as geo
+from ..primitives import bank as bank_module
 from ..primitives.bank import Device, Pin, bank  # noqa: F401
 from ..tech import sky130 as tech
 
@@ -60,6 +61,17 @@ def place(top, generated, x, y, nets):
     keep_out = [shift * polygon.bbox() for polygon in met3.each()]
     placed = Placed(generated.name, shift * copy.bbox(), {port: (metal, shift * box) for port, (metal, box) in ports.items()}, keep_out)
     return placed, [Pin(nets[port], metal, box) for port, (metal, box) in placed.pins.items()]
+
+
+def supplied(layout, name, kind, devices, pitch=bank_module.RISER_PITCH):
+    """A bank whose ring is also a supply pin, VSSA on an nfet bank's top side and VDDA on a pfet bank's bottom side,
+    the sides that face the channel. Returns the bank's cell and its pins."""
+    cell, pins, ring = bank(layout, name, kind, devices, pitch=pitch)
+    if kind == "nfet":
+        pins.append(Pin("VSSA", "met1", ring.sides["top"]))
+    else:
+        pins.append(Pin("VDDA", "met1", ring.sides["bottom"]))
+    return cell, pins
 
 
 def insert(top, cell, x, y, pins):

@@ -15,7 +15,7 @@ from ..primitives import rings
 from ..primitives.isolated_nfet import RING, TO_NWELL_TAP, isolate
 from ..tech import sky130 as tech
 from . import route
-from .place import Device, Pin, bank, command, finish, insert
+from .place import Device, Pin, bank, command, finish, insert, supplied
 
 NAME = "refs"
 PORTS = ["VDDA", "VSSA", "VSUB", "IBIAS", "VCM", "IB1", "IB2"]
@@ -67,10 +67,8 @@ def refs(out="build/mod"):
     # PLACE: the nfet bank under the channel, the pfet bank and the pocket over it, beside each other
     layout = new_layout()
     top = layout.create_cell(NAME)
-    nbank, npins, nring = bank(layout, f"{NAME}_nmos", "nfet", NMOS, pitch=route.RISER_PITCH)
-    pbank, ppins, pring = bank(layout, f"{NAME}_pmos", "pfet", PMOS, pitch=route.RISER_PITCH)
-    npins.append(Pin("VSSA", "met1", nring.sides["top"]))
-    ppins.append(Pin("VDDA", "met1", pring.sides["bottom"]))
+    nbank, npins = supplied(layout, f"{NAME}_nmos", "nfet", NMOS)
+    pbank, ppins = supplied(layout, f"{NAME}_pmos", "pfet", PMOS)
     upper, upins = pocket(layout)
     channel = route.Channel(0, TRACKS, {"VDDA": SUPPLY_TRACK, "VSSA": SUPPLY_TRACK, "VSUB": SUPPLY_TRACK})
     pins = insert(top, nbank, 0, -GAP - nbank.bbox().height(), npins)

@@ -24,7 +24,7 @@ On a fresh machine:
     make mod      # builds everything that exists, signs it off, prints what is pending
     make check    # what CI runs: both sign-off configurations and the tests
 
-`make prims` writes the sweep cells to `build/prims/<name>.gds|.spice|.sym`. `make mod-cells` writes the modulator's cells and the views of the primitives they place to `build/mod`, and netlists the blocks' schematics in `xschem` there with xschem as the blocks' LVS references. `make study` rewrites the loop study tables in `doc` (about a minute). `.ci/run` runs `make check` with an empty HOME and prints `signoff/pending`.
+`make prims` writes the sweep cells to `build/prims/<name>.gds|.spice|.sym`. `make mod-cells` writes the modulator's cells and the views of the primitives they place to `build/mod`, and netlists the blocks' schematics in `xschem` there with xschem as the blocks' LVS references. The schematics of clkgen, comparator, dacdrive, refs, int1 and int2 are drawn from their generators' device tables by `python -m borlap.blocks.schematic` (after `make mod-cells`, whose symbols the integrators' sheets place), and tests/test_schematic.py holds the committed files to that output; the OTA's and the bootstrapped switch's schematics are sources in their own right. `make study` rewrites the loop study tables in `doc` (about a minute). `.ci/run` runs `make check` with an empty HOME, prints `signoff/pending` and ends with its wall time, its processor time and half of that, the least it would take on two cores.
 
 ## Primitives
 

@@ -108,7 +108,7 @@ The DAC is the set of wn 1 um, wp 3 um, l 0.15 um transmission gates that put VD
 | D0 | NOR2 of PHI2B and Y: phi2 and a held 0 | the nfets of the gates from the p plates to VSSA and from the n plates to VDDA |
 | D0B | inverter of D0 | the pfets of the same gates |
 
-The NOR2 gates have 0.84 um nfets and 2 um pfets in series, the inverters 1 um and 2 um, all at 0.15 um. The enables come from phi2's complement, not from phi2, because PHI2B rises one gate ahead of phi2's fall in the clock generator: the first form, a NAND2 of PHI2 and the bit followed by an inverter, turned the gates off two gate delays after phi2 fell and left 1.02 ns before phi1 at ff on the schematic, against the 1.5 ns of non-overlap that the plan asks of the phases. The bit changes only while phi1 is high, after the strobe, so the enables cannot glitch as long as the comparator decides within phi1.
+The NOR2 gates have 0.84 um nfets and 2 um pfets in series, the inverters 1 um and 2 um, all at 0.15 um, drawn from the same gate tables as the clock generator's (`borlap/blocks/gates.py`). The enables come from phi2's complement, not from phi2, because PHI2B rises one gate ahead of phi2's fall in the clock generator: the first form, a NAND2 of PHI2 and the bit followed by an inverter, turned the gates off two gate delays after phi2 fell and left 1.02 ns before phi1 at ff on the schematic, against the 1.5 ns of non-overlap that the plan asks of the phases. The bit changes only while phi1 is high, after the strobe, so the enables cannot glitch as long as the comparator decides within phi1.
 
 The clock generator and the comparator hold 51 transistors, within the 54 of their budget. The drive's 12 come on top of that in a cell of their own, and the eight DAC gates (16 transistors) count in the integrators' budget.
 
@@ -126,12 +126,12 @@ From `signoff sim signoff/mod.toml dac` on the extracted cells, and `--corner ss
 | Figure | tt | ss | ff | ss, -40 C, 1.62 V | ff, 85 C, 1.62 V | Row |
 |---|---|---|---|---|---|---|
 | make, held 1 / 0 (ns) | 4.31 / 4.30 | 6.94 / 6.94 | 2.78 / 2.78 | 6.47 / 6.46 | 4.35 / 4.35 | |
-| break, held 1 / 0 (ns) | 4.47 / 4.50 | 7.16 / 7.20 | 2.92 / 2.94 | 6.73 / 6.77 | 4.52 / 4.54 | |
+| break, held 1 / 0 (ns) | 4.47 / 4.50 | 7.16 / 7.20 | 2.92 / 2.94 | 6.72 / 6.77 | 4.51 / 4.54 | |
 | dac_gap (ns) | 4.30 | 6.94 | 2.78 | 6.46 | 4.35 | at least 1.5 |
 | after switch (ns) | 2.47 | 4.45 | 1.48 | 3.39 | 2.33 | |
 | kick (fC) | 27.6 | 17.4 | 30.9 | 34.5 | 28.3 | |
-| idle enable (mV) | 7.4 | 6.9 | 7.6 | 5.3 | 6.6 | |
-| plate error (mV) | 0.001 | 0.028 | 0.004 | 0.031 | 0.079 | |
+| idle enable (mV) | 6.7 | 6.3 | 6.9 | 4.9 | 6.0 | |
+| plate error (mV) | 0.001 | 0.028 | 0.005 | 0.031 | 0.079 | |
 
 The gates turn on 1.5 ns or more after the sampling switch is told to turn off, and the input source gives at most 35 fC, a tenth of what 0.35 pF moved by 0.9 V would take, so the switch and the DAC gates do not overlap. On the schematic alone dac_gap is 1.42 ns at ff, because the clock generator's gap is 1.58 ns there (see Timing above); the row holds on the extracted cells, which are what sdm2 is made of, and would not hold on the schematic. The plates settle to their rails within 0.1 mV, as the gate's 1.9 kohm at most (tgate_ron) on 0.35 pF, 0.7 ns, leaves plenty of phi2.
 

@@ -1,6 +1,6 @@
 # Integrators
 
-`int1` and `int2` are drawn by one generator, `borlap/blocks/integrator.py`, from their capacitor values. Each holds one `ota`, one common-centroid `cap_array` with both sides, the switches of the plan, a switched-capacitor CMFB and its own deep n-well. `xschem/int1.sch` and `xschem/int2.sch` are their LVS references, drawn from the same tables of parts.
+`int1` and `int2` are drawn by one generator, `borlap/blocks/integrator.py`, from their capacitor values. Each holds one `ota`, one common-centroid `cap_array` with both sides, the switches of the plan, a switched-capacitor CMFB and its own deep n-well. `xschem/int1.sch` and `xschem/int2.sch` are their LVS references, drawn from the same tables of parts by `python -m borlap.blocks.schematic`.
 
 ## Circuit
 
