@@ -98,6 +98,24 @@ meas tran deviation max v(in2held) from=$&from3 to=6.25u
 let in2_cm_dev_mv = 1e3 * deviation
 set in2_dev = "$&in2_cm_dev_mv"
 
+* int2's Cs2 left plates against VCMO as phi2e opens at the end of each phi2, the largest from period 3 on
+let plate_worst = 0
+let k = 3
+while k < 63
+  let during = 5n + (k + 0.75) * period_s
+  meas tran opened when v(phi2e)=$&half fall=1 td=$&during
+  meas tran plate_p find v(xint2.sp) at=$&opened
+  meas tran plate_n find v(xint2.sn) at=$&opened
+  meas tran plate_cm find v(vcm) at=$&opened
+  let error_p = abs(plate_p - plate_cm)
+  let error_n = abs(plate_n - plate_cm)
+  let larger = (error_p + error_n + abs(error_p - error_n)) / 2
+  let plate_worst = (plate_worst + larger + abs(plate_worst - larger)) / 2
+  let k = k + 1
+end
+let cs2_return_mv = 1e3 * plate_worst
+set cs2_return = "$&cs2_return_mv"
+
 * per-period record of int1 for the model: v1 at the end of each phi2, and the input less the DAC of that period
 let k = 10
 while k < 39
@@ -156,6 +174,7 @@ foreach start 0 1
 end
 
 echo "settle_pct = $settle"
+echo "cs2_return_mv = $cs2_return"
 echo "in2_cm_dev_mv = $in2_dev"
 echo "cm_recovery_periods = $recovery"
 echo "simulated_periods = $simulated"

@@ -31,6 +31,15 @@ TGATE = [
     (10.0, 10.0, 0.15, 1),
 ]
 
+# TRANSMISSION GATES WITH A LOW-THRESHOLD NFET: wn, wp (total, um), l, fingers
+TGATE_LVT = [
+    (0.42, 0.42, 0.15, 1),
+    (3.0, 2.0, 0.15, 1),
+    (6.0, 2.0, 0.15, 1),  # the Cs2 return of the second integrator
+    (4.0, 4.0, 0.15, 2),
+    (2.0, 4.0, 0.5, 1),
+]
+
 # GUARD RINGS: inner_w, inner_h, ring_w (um), contact rows; each around a minimum nfet (p+ ring)
 # or pfet (filled n-well ring). 1.28 x 1.71 um is the least opening that holds the device.
 RINGS = [
@@ -149,6 +158,7 @@ def calls():
     rings = [("nfet", *values) for values in RINGS] + [("pfet", *values) for values in RINGS]
     tables = [
         (tgate, ("wn", "wp", "l", "fingers"), TGATE),
+        (tgate, ("wn", "wp", "l", "fingers", "lvt"), [(*values, True) for values in TGATE_LVT]),
         (guarded, ("kind", "inner_w", "inner_h", "ring_w", "rows"), rings),
         (isolated_nfet, ("w", "l", "fingers"), ISOLATED),
         (island, ("w", "l", "fingers", "count"), ISLANDS),

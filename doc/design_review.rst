@@ -144,7 +144,7 @@ DR13 came from the tgate bench of issue 2. DR14 to DR17 were found by reading th
      - Resetting the left plates of Cd2 to VSSA in phi1 steps their common mode by VDDA/2 each period. The second OTA's virtual grounds then settle at VCMI + Cd2/(Cs2 + Cd2) x VDDA/2, which is 0.25 + (0.1/0.3) x 0.81 = 0.52 V at 1.62 V. At ss and -40 C the input pair needs 1.08 V, which leaves the tail about 0.02 V. Only that crossing shows it.
      - The two left plates of Cd2 are shorted to each other in phi1, and the left plates of Cs2 return to VCMO in phi2 (DR18), both through transmission gates, so no left plate changes its common mode between the phases and no bootstrapped VCMO switch is needed.
      - Plate-short and VCMO gates sized for RC below T/10 at ss, -40 C, 1.62 V, rows cd2_short_rc and cs2_return_rc (issue 10). The integrator bench prints the second OTA's input common mode at every corner (integrator part) and at the crossings (noise part).
-     - gates closed: RC 4.1 ns (Cd2 short) and 7.1 ns (Cs2 return) at ss, -40 C, 1.62 V against 9.77 ns. Common mode open: the integrator bench (row in2_cm_dev) reads 84, 47 and 142 mV at tt, ss and ff, and 112 mV at ss, -40 C, 1.62 V, because int1's output common mode sits 70 to 150 mV below VCMO (note Integrators), pending (mod:spec:in2_cm_dev)
+     - gates closed: RC 4.1 ns (Cd2 short) and 0.45 ns (Cs2 return) at ss, -40 C, 1.62 V against 9.77 ns, and the Cs2 plates within 1.3 mV of VCMO at the end of phi2e there (row cs2_return_cold). Common mode open: the integrator bench (row in2_cm_dev) reads 86, 46 and 144 mV at tt, ss and ff, and 97 mV at ss, -40 C, 1.62 V, because int1's output common mode sits 80 to 150 mV below VCMO (note Integrators), pending (mod:spec:in2_cm_dev)
    * - DR16
      - serious
      - A transient has no device noise unless sources are added, and the sndr bench carried only kT/C sources. With 49 uV of OTA flicker noise instead of 14 uV, the true SNDR at -6 dBFS is about 79.5 dB while the bench reads about 83 dB and passes the 80 dB stretch row.
@@ -162,7 +162,7 @@ DR13 came from the tgate bench of issue 2. DR14 to DR17 were found by reading th
      - With Cd2 and Cs2 both on floating plate shorts, neither carries common-mode charge. The second OTA's input common mode is then restored only through the 3 to 15 fF on each shorted node, with a time constant of 21 to 78 periods, and is still 48 to 165 mV high when the 4,096-sample record starts after a start-up.
      - The left plates of Cs2 return to VCMO in phi2. The common mode of v1 is VCMO, so this brings no step, and Cs2 pins the inputs to VCMI with a time constant of about 2.5 periods. The Cd2 short stays.
      - Integrator bench: recovery of the second OTA's input common mode to within 10 mV of VCMI inside the 100 warm-up periods, from a start with the CMFB control at a rail (integrator part). Rows cm_recovery and in2_cm_dev, and the fault int2_floating_cs2 (issue 18).
-     - open: the Cs2 return is drawn in int2, but the output common mode of both integrators never comes within 10 mV of VCMO (69 to 153 mV below it), which keeps in2_cm_dev over its limit at tt and ff, so the fault cannot be caught yet; pending (mod:spec:cm_recovery, mod:spec:in2_cm_dev, mod:faults:int2_floating_cs2)
+     - open: the Cs2 return is drawn in int2, but the output common mode of both integrators never comes within 10 mV of VCMO (82 to 150 mV below it), which keeps in2_cm_dev over its limit at tt and ff, so the fault cannot be caught yet; pending (mod:spec:cm_recovery, mod:spec:in2_cm_dev, mod:faults:int2_floating_cs2)
    * - DR19
      - moderate
      - The sndr bench now carries the OTA's noise and the model only kT/C. With 49 uV of flicker noise the bench reads about 79.5 dB and the model 83.1 dB, so an exact model fails the 3 dB comparison.
@@ -237,6 +237,18 @@ The third review came when the integrators, the references and the isolation of 
      - A low-voltage cascode at the IBIAS input: the mirror gates on the cascode's drain, the cascode gate from its own branch.
      - Row vibias of the refs bench (at most 0.9 V) at tt, ss and ff, and the runs at ss, -40 C, 1.62 V and ff, 85 C, 1.62 V with IBIAS fed through a PMOS mirror from VDDA (issue 17, note References).
      - closed: 0.64 to 0.68 V at the corners, 0.715 V at ss, -40 C, 1.62 V and 0.604 V at ff, 85 C, 1.62 V through the PMOS mirror, whose output then gives 9.95 and 9.98 uA
+
+Faults found in the drawn blocks
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - Issue
+     - Fault and fix
+   * - 31
+     - The Cs2 return's nfet had VDDA/2 of gate drive above VCMO and left plates up to 247 mV off at ss, -40 C, 1.62 V. It is now a low-threshold nfet, and the row cs2_return judges the plates in the loop.
 
 Notes on the plan
 -----------------

@@ -1,5 +1,6 @@
 import importlib.util
 import math
+import re
 import subprocess
 import sys
 import tomllib
@@ -25,10 +26,10 @@ def limit(row):
     return next(spec["max"] for spec in rows if spec["name"] == row)
 
 
-def deck(standins=STANDINS, tau=3e-9, up=1e-6, down=1e-6, gain=0.1, offset=0.0, dev=0.0):
+def deck(standins=STANDINS, tau=3e-9, up=1e-6, down=1e-6, gain=0.1, offset=0.0, dev=0.0, plate=(0.0, 0.0)):
     lines = bench_deck(BENCH, standins, VDD)
     lines.insert(2, f".param int_tau={tau:g} int_up={up:g} int_down={down:g} int_gain={gain:g} int_offset={offset:g} "
-                   f"int_dev={dev:g} cmp_delay=1n cmp_other=1n cmp_gain=1.5 drv_on1=0.2n drv_on0=0.2n drv_off1=0.2n "
+                   f"int_dev={dev:g} int_plate_p={plate[0]:g} int_plate_n={plate[1]:g} cmp_delay=1n cmp_other=1n cmp_gain=1.5 drv_on1=0.2n drv_on0=0.2n drv_off1=0.2n "
                    f"drv_off0=0.2n ref_off=0 ref_track=0.5 ref_vpin=0.7 ref_i1=3.75u ref_i2=3.75u ref_c1=0.3 "
                    f"ref_c2=0.3 ref_idiv=2u")
     return lines
@@ -101,6 +102,24 @@ def test_an_integrator_without_its_input_nodes_fails(tmp_path):
     cell.write_text(text)
     result = run_ngspice(tmp_path, deck(standins=[cell, *STANDINS[1:]]), check=False)
     assert result.returncode != 0 or "in2_cm_dev_mv = \n" in result.stdout
+
+
+# CS2 RETURN: the larger distance of the two plates from VCMO, either plate and either sign
+
+@pytest.mark.parametrize("plate, largest", [((6.5e-3, -2e-3), 6.5), ((2e-3, -6.7e-3), 6.7), ((-6.7e-3, 6.5e-3), 6.7),
+                                            ((6.5e-3, 6.7e-3), 6.7)])
+def test_cs2_return_is_the_farther_plate_either_side_of_the_limit(tmp_path, plate, largest):
+    found = read(tmp_path, plate=plate)
+    assert found["cs2_return_mv"] == pytest.approx(largest, abs=0.01)
+    assert (found["cs2_return_mv"] <= limit("cs2_return")) == (largest < 6.6)
+
+
+def test_an_integrator_without_its_cs2_plates_fails(tmp_path):
+    cell = tmp_path / "no_plates.spice"
+    cell.write_text(STANDINS[0].read_text().replace("bsp sp vssa", "bsp sq vssa"))
+    result = run_ngspice(tmp_path, deck(standins=[cell, *STANDINS[1:]]), check=False)
+    # signoff voids a run whose failed measure other lines use
+    assert result.returncode != 0 or re.search(r"meas tran plate_p find v\(xint2\.sp\).* failed!", result.stdout)
 
 
 # MODEL RECORD

@@ -21,6 +21,7 @@ from borlap.tech import sky130 as tech
 EXAMPLES = [
     (tgate, {"wn": 1.0, "wp": 2.0, "l": 0.15}, "tgate_wn1p0_wp2p0_l0p15"),
     (tgate, {"wn": 2.0, "wp": 4.0, "l": 0.15, "fingers": 2}, "tgate_wn2p0_wp4p0_l0p15_f2"),
+    (tgate, {"wn": 6.0, "wp": 2.0, "l": 0.15, "lvt": True}, "tgate_lvt_wn6p0_wp2p0_l0p15"),
     (ptap_ring, {"inner_w": 2.0, "inner_h": 3.0, "ring_w": 0.29, "rows": 1}, "ptap_ring_w2p0_h3p0_r0p29_c1"),
     (nwell_ring, {"inner_w": 2.0, "inner_h": 2.0, "ring_w": 0.59, "rows": 2, "dnwell": True}, "nwell_ring_w2p0_h2p0_r0p59_c2_dnw"),
     (guarded, {"kind": "pfet", "inner_w": 2.0, "inner_h": 2.0}, "nwell_ring_w2p0_h2p0_r0p29_c1_filled_pfet"),

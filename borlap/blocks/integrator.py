@@ -67,7 +67,7 @@ def array_name(name):
 
 
 def gate_name(values):
-    return tgate.name_of(values["wn"], values["wp"], values["l"], values.get("fingers", 1))
+    return tgate.name_of(values["wn"], values["wp"], values["l"], values.get("fingers", 1), values.get("lvt", False))
 
 
 def circuit(name):

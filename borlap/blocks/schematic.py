@@ -5,6 +5,7 @@ import re
 import sys
 from pathlib import Path
 
+from ..tech import sky130 as tech
 from . import clkgen, comparator, dacdrive, integrator, refs
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -47,10 +48,10 @@ class Sheet:
         self.lines.append(f"C {{lab_pin.sym}} {x:g} {y:g} 0 {flip} {{name=l{self.labels} sig_type=std_logic lab={net}}}")
 
     def transistor(self, device, x, y, body):
-        model = f"{device.kind}_01v8"
+        model = tech.DEVICES[device.kind].removeprefix("sky130_fd_pr__")
         self.lines.append(f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={device.name} L={device.l:g} W={device.w:g} "
                           f"nf=1 mult={device.fingers} model={model} spiceprefix=X}}")
-        upper, lower = (device.drain, device.source) if device.kind == "nfet" else (device.source, device.drain)
+        upper, lower = (device.drain, device.source) if tech.channel(device.kind) == "nfet" else (device.source, device.drain)
         self.label(x + 20, y - 30, upper, 1)
         self.label(x - 20, y, device.gate)
         self.label(x + 20, y + 30, lower, 1)
@@ -100,7 +101,7 @@ def block(name):
     sheet = Sheet(module.PORTS, directions, (-400, -600))
     for row, devices in ((150, module.NMOS), (-100, module.PMOS), (400, EXTRA.get(name, []))):
         for index, device in enumerate(devices):
-            body = BODIES.get(device.name, "VSSA" if device.kind == "nfet" else "VDDA")
+            body = BODIES.get(device.name, "VSSA" if tech.channel(device.kind) == "nfet" else "VDDA")
             sheet.transistor(device, -100 + 200 * index, row, body)
     for index, plate in enumerate(PLATES.get(name, [])):
         sheet.plate(*plate, -100 + 200 * index, 650)

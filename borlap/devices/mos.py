@@ -11,6 +11,7 @@ from . import wires
 from .geometry import rect
 
 SIDES = ("top", "bottom", "both")
+KINDS = ("nfet", "nfet_lvt", "pfet")
 
 
 @dataclasses.dataclass
@@ -52,8 +53,8 @@ def check_fingers(fingers, what="fingers"):
 
 def check_size(kind, w, l, names=("w", "l")):
     """The kit's least width and length of the 1.8 V devices; names are the parameters as the caller calls them."""
-    if kind not in ("nfet", "pfet"):
-        raise ValueError(f"kind must be nfet or pfet, not {kind!r}")
+    if kind not in KINDS:
+        raise ValueError(f"kind must be one of {', '.join(KINDS)}, not {kind!r}")
     w_name, l_name = names
     w_units, l_units = geo.to_dbu(w, w_name), geo.to_dbu(l, l_name)
     if w_units < tech.nm("difftap.2"):
@@ -99,9 +100,11 @@ def mos(layout, kind, w, l, fingers=1, gate="top"):
     sides = ["top", "bottom"] if gate == "both" else [gate]
     if draw:
         rect(cell, "diff", diff)
-        rect(cell, "nsdm" if kind == "nfet" else "psdm", geo.grow(diff, tech.nm("nsd.5a")))
+        rect(cell, "nsdm" if tech.channel(kind) == "nfet" else "psdm", geo.grow(diff, tech.nm("nsd.5a")))
         if kind == "pfet":
             rect(cell, "nwell", geo.grow(diff, tech.nm("difftap.8")))
+        if kind.endswith("_lvt"):
+            rect(cell, "lvtn", geo.grow(db.Box(gates[0], 0, gates[-1] + l_units, w_units), tech.nm("lvtn.4b")))
 
     # ROUTE
     source, drain, bars = [], [], {}

@@ -52,7 +52,9 @@ def bank(layout, name, kind, devices, dnwell=False, pitch=None):
     pins = []
     left = 0
     for device in devices:
-        drawn = mosfet.mos(layout, kind, device.w, device.l, device.fingers, gate="top")
+        if tech.channel(device.kind) != kind:
+            raise ValueError(f"{device.name} is of kind {device.kind}, and the bank {name} holds {kind}s")
+        drawn = mosfet.mos(layout, device.kind, device.w, device.l, device.fingers, gate="top")
         shift = db.Trans(left, 0)
         cell.insert(db.CellInstArray(drawn.cell.cell_index(), shift))
         source, drain = mosfet.join_columns(cell, drawn, shift)

@@ -15,8 +15,8 @@ TAP_WIDTH = 290
 TAP_TO_BAR = 300  # tap to gate poly bar
 
 
-def name_of(wn, wp, l, fingers):
-    name = f"tgate_wn{mosfet.tag(wn)}_wp{mosfet.tag(wp)}_l{mosfet.tag(l)}"
+def name_of(wn, wp, l, fingers, lvt=False):
+    name = f"tgate{'_lvt' if lvt else ''}_wn{mosfet.tag(wn)}_wp{mosfet.tag(wp)}_l{mosfet.tag(l)}"
     return name if fingers == 1 else f"{name}_f{fingers}"
 
 
@@ -40,16 +40,19 @@ def check(wn, wp, l, fingers):
     return fingers, per_finger
 
 
-def tgate(wn=1.0, wp=2.0, l=0.15, fingers=1, out="build/prims"):
-    """Transmission gate with total widths wn and wp split over fingers. Writes its views into out unless out is None."""
+def tgate(wn=1.0, wp=2.0, l=0.15, fingers=1, lvt=False, out="build/prims"):
+    """Transmission gate with total widths wn and wp split over fingers, its nfet of low threshold where lvt is set.
+    Writes its views into out unless out is None."""
     # CHECK
     fingers, widths = check(wn, wp, l, fingers)
-    name = name_of(wn, wp, l, fingers)
+    if not isinstance(lvt, bool):
+        raise ValueError(f"lvt must be True or False, not {lvt!r}")
+    name = name_of(wn, wp, l, fingers, lvt)
     layout = new_layout()
     top = layout.create_cell(name)
 
     # PLACE
-    nfet = mosfet.mos(layout, "nfet", widths["nfet"], l, fingers, gate="bottom")
+    nfet = mosfet.mos(layout, "nfet_lvt" if lvt else "nfet", widths["nfet"], l, fingers, gate="bottom")
     pfet = mosfet.mos(layout, "pfet", widths["pfet"], l, fingers, gate="top")
     length = nfet.diff.width()
     n_bottom = TAP_WIDTH + TAP_TO_BAR + mosfet.BAR_HEIGHT + mosfet.BAR_GAP

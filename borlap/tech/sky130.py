@@ -17,6 +17,7 @@ LAYERS = {
     "npc": (95, 20),
     "nsdm": (93, 44),
     "psdm": (94, 20),
+    "lvtn": (125, 44),
     "li": (67, 20),
     "li_label": (67, 5),
     "mcon": (67, 44),
@@ -63,6 +64,9 @@ RULES = {
     "nsd.1": 0.38,  # implant width
     "nsd.2": 0.38,  # implant spacing
     "nsd.5a": 0.125,  # implant enclosure of diff and tap
+    "lvtn.1a": 0.38,  # lvtn width
+    "lvtn.2": 0.38,  # lvtn spacing
+    "lvtn.4b": 0.18,  # lvtn enclosure of a low-threshold gate
     # poly
     "poly.1a": 0.15,  # poly width, least channel length of the 1.8 V devices
     "poly.2": 0.21,  # poly spacing
@@ -165,9 +169,15 @@ VIAS = {
 # DEVICES
 DEVICES = {
     "nfet": "sky130_fd_pr__nfet_01v8",
+    "nfet_lvt": "sky130_fd_pr__nfet_01v8_lvt",
     "pfet": "sky130_fd_pr__pfet_01v8",
     "mim": "sky130_fd_pr__cap_mim_m3_1",
 }
+
+
+def channel(kind):
+    """nfet or pfet, the channel of a transistor kind such as nfet_lvt."""
+    return kind.split("_")[0]
 
 
 def rule(name):

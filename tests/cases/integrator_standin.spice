@@ -7,6 +7,7 @@
 * 0.25 (INP - INN sampled in phi1 - (D1 - D0)) with a time constant of int_tau. Each output common mode is
 * VCMO + int_gain (CMFB - VBCM) + int_offset, CMFB decaying to VBCM (0.7 V) from the bench's cm1start or
 * cm2start with a time constant of int_up from below and int_down from above. The OTA's inputs sit int_dev above VCMI (0.25 V).
+* int2's Cs2 left plates sp and sn sit int_plate_p and int_plate_n from VCMO.
 .subckt clkgen VDDA VSSA CLK PHI1 PHI1B PHI1E PHI1DB PHI2 PHI2B PHI2E
 bnear near vssa v = v(clk, vssa)
 rnear near line 50
@@ -27,6 +28,8 @@ xcore VDDA VSSA INP INN VCMO PHI1 PHI2 D1 D0 OUTP OUTN cmfb vbcm vgp vgn vcmi in
 
 .subckt int2 VDDA VSSA VSUB INP INN VCMO IBIAS PHI1 PHI1B PHI1E PHI1DB PHI2 PHI2B PHI2E D1 D1B D0 D0B OUTP OUTN
 xcore VDDA VSSA INP INN VCMO PHI1 PHI2 D1 D0 OUTP OUTN cmfb vbcm vgp vgn vcmi integrator_core start={cm2start}
+bsp sp vssa v = v(vcmo, vssa) + {int_plate_p}
+bsn sn vssa v = v(vcmo, vssa) + {int_plate_n}
 .ends int2
 
 .subckt integrator_core VDDA VSSA INP INN VCMO PHI1 PHI2 D1 D0 OUTP OUTN cmfb vbcm vgp vgn vcmi start=0.7

@@ -32,7 +32,7 @@ Each generator checks its parameters against the rules in `borlap/tech/sky130.py
 
 | Generator | Parameters (um) | Ports |
 |---|---|---|
-| `tgate` | `wn`, `wp` (total), `l`, `fingers` | A B EN ENB VDD VSS |
+| `tgate` | `wn`, `wp` (total), `l`, `fingers`, `lvt` (an nfet_01v8_lvt for the nfet) | A B EN ENB VDD VSS |
 | `ptap_ring` | `inner_w`, `inner_h`, `ring_w`, `rows` | VSS |
 | `nwell_ring` | as `ptap_ring`, and `filled` (n-well over the opening) or `dnwell` (deep n-well under a hollow ring) | VDD |
 | `guarded` | a ring with a minimum nfet (`kind="nfet"`, p+ ring) or pfet (filled n-well ring) inside | D G S VSS or VDD |
@@ -51,9 +51,9 @@ A guard ring alone holds no device, and signoff's lvs refuses such a cell in an 
 
 ## Sign-off
 
-`signoff/prims.toml` lists the 95 cells of the sweep table in `borlap/sweep.py` (15 transmission gates, 13 rings of each kind, 4 deep n-well cells, 4 MiM units, 19 pairs, 14 mirrors and 13 capacitor arrays), the four reference benches and five faults. The faults are a cut n-to-p spacing in `tgate`, caught by drc, the deep n-well dropped from `isolated_nfet`, caught by lvs, a mirror with one output stack missing, caught by mirror_ratio, one capacitor group drawn 0.9% narrower than its schematic, which lvs allows and cap_ratio catches, and the two integrator gains of the behavioural model swapped, which `tests/test_loop_design.py` catches through the swing clip. The limits and corners are the locked copies in `signoff/*.limits.toml`.
+`signoff/prims.toml` lists the 115 cells of the sweep table in `borlap/sweep.py` (15 transmission gates and 5 with a low-threshold nfet, 13 rings of each kind, 4 deep n-well cells, 15 islands, 4 MiM units, 19 pairs, 14 mirrors and 13 capacitor arrays), the four reference benches and five faults. The faults are a cut n-to-p spacing in `tgate`, caught by drc, the deep n-well dropped from `isolated_nfet`, caught by lvs, a mirror with one output stack missing, caught by mirror_ratio, one capacitor group drawn 0.9% narrower than its schematic, which lvs allows and cap_ratio catches, and the two integrator gains of the behavioural model swapped, which `tests/test_loop_design.py` catches through the swing clip. The limits and corners are the locked copies in `signoff/*.limits.toml`.
 
-`signoff run signoff/prims.toml` ends in `SIGNOFF PASS`. drc, lvs and pex pass on all 95 cells and the five faults are caught. The reference rows read as follows on the extracted cells:
+`signoff run signoff/prims.toml` ends in `SIGNOFF PASS`. drc, lvs and pex pass on all 115 cells and the five faults are caught. The reference rows read as follows on the extracted cells:
 
 | Row | Cell | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -110,7 +110,7 @@ The note OTA gives the sizing by hand, the margins with Cc and with Cc/2 before 
 | switch_error (project) | 100 uV | 0.003 | 0.006 | 0.001 |
 | switch_stress (project) | 1.98 V | 1.90 | 1.74 | 2.07, pending |
 
-The Cd2 plate short and the Cs2 return to VCMO of the second integrator are `tgate_wn6p0_wp12p0_l0p15_f4` and `tgate_wn4p0_wp4p0_l1p0_f2` (`borlap/blocks/midrail.py`); `benches/midrail_ron.sp` holds their RC on 0.1 and 0.2 pF below T/10 at the corners and at -40 C, 1.62 V (4.1 and 7.1 ns at ss there). The note Bootstrapped sampling switch and the mid-rail gates gives the sizing and the runs.
+The Cd2 plate short and the Cs2 return to VCMO of the second integrator are `tgate_wn6p0_wp12p0_l0p15_f4` and `tgate_lvt_wn6p0_wp2p0_l0p15` (`borlap/blocks/midrail.py`). The Cs2 return's nfet is an nfet_01v8_lvt, because its source sits on VCMO and its gate drive is only VDDA/2 while it moves a plate by up to 0.6 V. `benches/midrail_ron.sp` holds their RC on 0.1 and 0.2 pF below T/10 at the corners and at -40 C, 1.62 V (4.1 and 0.45 ns at ss there), and the integrator bench's row cs2_return holds the Cs2 plates within 6.6 mV of VCMO at the end of phi2e in the loop. The note Bootstrapped sampling switch and the mid-rail gates gives the sizing and the runs.
 
 ## Clock generator, comparator and DAC drive
 
@@ -169,9 +169,11 @@ The note References gives the sizing by hand, the crossings with IBIAS fed throu
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| settle (project) | at most 0.05% after the largest DAC step | 0.022 | 0.009 | 0.073, unmet |
+| settle (project) | at most 0.05% after the largest DAC step | 0.029 | 0.034 | 0.080, unmet |
 | cm_recovery (project) | output common mode within 10 mV of VCMO in at most 100 periods | not within 10 mV, unmet | unmet | unmet |
-| in2_cm_dev (project) | second OTA's input common mode within 50 mV of VCMI | 84, unmet | 47 | 142, unmet |
+| in2_cm_dev (project) | second OTA's input common mode within 50 mV of VCMI | 86, unmet | 46 | 144, unmet |
+| cs2_return (project) | Cs2 left plates within 6.6 mV of VCMO as phi2e falls | 0.76 | 1.09 | 0.42 |
+| cs2_return_cold (project) | the same at ss, -40 C, 1.62 V | | 1.29 | |
 
 The three unmet figures stand in signoff/pending. The note Integrators gives the sizing, the floor plan, the analysis of the common-mode offset, the model comparison and the measured simulation cost.
 

@@ -9,10 +9,10 @@
 | Array (units) | cap_array_w13p065_l13p065_r1x4x1x4: Cs1p, Ci1p, Cs1n, Ci1n of 1:4:1:4 x 0.35 pF | cap_array_w6p91_l6p91_r2x1x4x2x1x4: Cs2p, Cd2p, Ci2p, Cs2n, Cd2n, Ci2n of 2:1:4:2:1:4 x 0.1 pF |
 | Sampling (phi1) | bootstrap_switch onto each Cs1 left plate (lp, ln) | bootstrap_switch from v1 onto each Cs2 left plate (sp, sn) |
 | DAC (phi2 and the held bit) | tgate_wn1p0_wp3p0_l0p15 from lp and ln to VDDA and VSSA, four | the same on the Cd2 left plates (dp, dn), four |
-| Mid-rail gates | | Cs2 return to VCMO in phi2 (tgate_wn4p0_wp4p0_l1p0_f2, two), Cd2 plate short in phi1 (tgate_wn6p0_wp12p0_l0p15_f4, one) |
+| Mid-rail gates | | Cs2 return to VCMO in phi2 (tgate_lvt_wn6p0_wp2p0_l0p15, two), Cd2 plate short in phi1 (tgate_wn6p0_wp12p0_l0p15_f4, one) |
 | Right plates | nfets of 2/0.15 um to VCMI in phi1e and to the OTA's input in phi2e, two per side | the same; Cs2 and Cd2 of a side share their right plate |
 | CMFB | Cc 6.8 x 6.8 um (0.098 pF) from each output to the CMFB pin; Cr 3.2 x 3.2 um (23 fF) per side, charged to VCMO - VBCM in phi1 and put across Cc in phi2 through four tgate_wn2p0_wp4p0_l0p15 per side | the same |
-| Transistors | 135 (87 of them the OTA's) | 151 |
+| Transistors | 135 (87 of them the OTA's) | 147 |
 
 The p side's right plate feeds the OTA's INN, so OUTP integrates INP. Top plates face the OTA's inputs and bottom plates the switches and outputs, because the bottom plate carries the larger parasitic. The DAC gates are driven by `dacdrive` (note Clock generator, comparator and DOUT timing): D1 and D1B put VDDA on the p plate and VSSA on the n plate for a held 1.
 
@@ -45,23 +45,26 @@ benches/integrator.sp runs the extracted int1 and int2 in cascade, with the extr
 - B repeats A with CLK held low for ten more periods from period 40's phi2. settle_pct is int1's error at the end of phi2 in A against B, as a percentage of the step. int2's step in that period depends on the loop's state, so its error is printed in mV (error_int2_mv).
 - C and D start with both CMFB pins at VSSA and at VDDA. An ideal sample-and-hold reads each output's common mode against VCMO 2 ns before every CLK rise, late in phi2; cm_recovery_periods is the later of the two runs' last period outside 10 mV, or the run's length (110 periods) when the common mode never gets within 10 mV.
 - in2_cm_dev_mv is the largest distance of int2's OTA input common mode from its VCMI, sampled 2 ns before each CLK edge from period 3 of run A.
+- cs2_return_mv is the larger distance of int2's two Cs2 left plates from VCMO at the instant phi2e falls, the largest over periods 3 to 62 of run A, which include the step. The row cs2_return holds it to 6.6 mV at the corners and, as cs2_return_cold, at ss, -40 C, 1.62 V (note Bootstrapped sampling switch and the mid-rail gates).
 
-`benches/integrator_post.py` divides ngspice's total analysis time by the simulated periods (336.4) for s_per_period. tests/test_integrator_bench.py runs the deck on stand-ins whose settling, recovery and input common mode are known by hand.
+`benches/integrator_post.py` divides ngspice's total analysis time by the simulated periods (336.4) for s_per_period. tests/test_integrator_bench.py runs the deck on stand-ins whose settling, recovery, input common mode and plate distances are known by hand.
 
 ## Results
 
-From `signoff run signoff/mod.toml` on the extracted cells, and `signoff sim signoff/mod.toml integrator --corner ss --at temp=-40 --at vdd=1.62 --at mirror=1` and `--corner ff --at temp=85 --at vdd=1.62 --at mirror=1` for the crossings:
+From `signoff run signoff/mod.toml` on the extracted cells, and `signoff sim signoff/mod.toml integrator --corner ss --at temp=-40 --at vdd=1.62`, `--corner tt --at temp=-40 --at vdd=1.62` and `--corner ff --at temp=85 --at vdd=1.62` for the crossings, IBIAS from the ideal source:
 
-| Figure | tt | ss | ff | ss, -40 C, 1.62 V | ff, 85 C, 1.62 V | Row |
-|---|---|---|---|---|---|---|
-| int1 step (V, differential) | -0.670 | -0.626 | -0.715 | -0.627 | -0.625 | |
-| settle_pct (%) | 0.022 | 0.009 | 0.073 | 0.039 | 0.048 | at most 0.05 |
-| output CM after 110 periods from VSSA / VDDA (mV below VCMO) | 127 / 120 | 79 / 69 | 153 / 142 | 98 / 68 | 98 / 100 | |
-| cm_recovery_periods | never | never | never | never | never | at most 100 |
-| in2_cm_dev_mv | 84 | 47 | 142 | 112 | 46 | at most 50 |
-| s_per_period (s) | 0.49 | 0.47 | 0.51 | 0.55 | 0.47 | |
+| Figure | tt | ss | ff | ss, -40 C, 1.62 V | tt, -40 C, 1.62 V | ff, 85 C, 1.62 V | Row |
+|---|---|---|---|---|---|---|---|
+| int1 step (V, differential) | -0.670 | -0.626 | -0.715 | -0.626 | -0.626 | -0.625 | |
+| settle_pct (%) | 0.029 | 0.034 | 0.080 | 0.019 | 0.021 | 0.051 | at most 0.05 |
+| cs2_return_mv | 0.76 | 1.09 | 0.42 | 1.29 | 0.81 | 0.68 | at most 6.6 |
+| error_int2_mv | 1.84 | 0.31 | 1.88 | 0.62 | 0.30 | 1.22 | |
+| output CM after 110 periods from VSSA / VDDA (mV below VCMO) | 128 / 120 | 88 / 82 | 150 / 110 | 88 / 43 | 87 / 39 | 94 / 94 | |
+| cm_recovery_periods | never | never | never | never | never | never | at most 100 |
+| in2_cm_dev_mv | 86 | 46 | 144 | 97 | 82 | 49 | at most 50 |
+| s_per_period (s) | 0.58 | 0.57 | 0.61 | 0.63 | | | |
 
-settle holds at tt, ss and both crossings and misses at ff. cm_recovery misses everywhere and in2_cm_dev at tt, ff and ss, -40 C, 1.62 V. All three stand in signoff/pending. The settling miss at ff and the input common-mode miss both follow from the output common mode: at ff int1's outputs sit 150 mV low, so the lower one swings towards the second stage's triode edge, and Cs2 samples v1 at int1's low common mode and returns it to VCMO, which pushes that error into int2's inputs every period.
+cs2_return holds everywhere with a margin of five or more. settle holds at tt, ss, ss, -40 C, 1.62 V and tt, -40 C, 1.62 V and misses at ff and at ff, 85 C, 1.62 V. cm_recovery misses everywhere and in2_cm_dev at tt, ff and both cold crossings. All three stand in signoff/pending. The settling misses and the input common-mode miss follow from the output common mode: at ff int1's outputs sit 110 to 150 mV low, so the lower one swings towards the second stage's triode edge, and Cs2 samples v1 at int1's low common mode and returns it to VCMO, which pushes that error into int2's inputs every period and draws it from VCM. With the Cs2 return complete in every phi2, VCM at the end of phi2e sits 12 mV lower at ff, 85 C, 1.62 V than with the first return gate, whose plates stopped short of VCMO, and up to 110 mV under VDDA/2 at ss, -40 C, 1.62 V.
 
 ### The output common-mode offset
 
@@ -77,7 +80,7 @@ The switched-capacitor CMFB settles where the output common mode minus VCMO equa
 | the rest (replica mismatch, drift late in phi2) | -4.7 | +0.9 |
 | total, at the bench's sample | -77.0 | -33.9 |
 
-The largest part is dynamic. In the loop the second stage's nfets carry 93 to 94 uA on average against 77.4 uA at DC, because the first stage's output common mode sits at about 0.700 V late in phi2 against 0.683 V at DC, kicked up when the OTA slews at the start of phi2. The CMFB half must then carry about 55 uA instead of 38.6 uA, which puts the pin 27 mV below VBCM. A DC sweep of the OTA alone moves the needed pin voltage by less than 0.1 mV over 0 to 0.45 V of differential output, so no static term explains it. Charge into the pin through the OTA itself is at most 0.26 fC over three periods, against 4.7 fC moved by Cr. The extracted cells add wiring to the CMFB and Cr nodes and read 69 to 153 mV.
+The largest part is dynamic. In the loop the second stage's nfets carry 93 to 94 uA on average against 77.4 uA at DC, because the first stage's output common mode sits at about 0.700 V late in phi2 against 0.683 V at DC, kicked up when the OTA slews at the start of phi2. The CMFB half must then carry about 55 uA instead of 38.6 uA, which puts the pin 27 mV below VBCM. A DC sweep of the OTA alone moves the needed pin voltage by less than 0.1 mV over 0 to 0.45 V of differential output, so no static term explains it. Charge into the pin through the OTA itself is at most 0.26 fC over three periods, against 4.7 fC moved by Cr. The extracted cells add wiring to the CMFB and Cr nodes and read 82 to 150 mV in the last sign-off run.
 
 Attempts, in the same scratch decks at tt (mean of the last 9 to 12 periods and its range over periods, recovery from both CMFB pins at VSSA):
 
@@ -107,7 +110,7 @@ Both comparisons miss at every corner: the gain is 0.8 to 0.9% low and the leak 
 
 ## Simulation cost and CI time
 
-The bench's circuit holds 386 transistors: int1 135, int2 151, refs 35, clkgen 28, comparator 23, dacdrive 12 and the bench's two mirror pfets. It costs 0.47 to 0.55 s of ngspice time per period (table above), one thread, default options with reltol 1e-4, about 1.3 ms per transistor and period. One bench run of 336 periods takes 8.5 minutes of wall time, of which 2.7 are the analyses and most of the rest the reloading of the netlist between runs.
+The bench's circuit holds 382 transistors: int1 135, int2 147, refs 35, clkgen 28, comparator 23, dacdrive 12 and the bench's two mirror pfets. It costs 0.57 to 0.63 s of ngspice time per period by the bench's own figure (table above), one thread, default options with reltol 1e-4, about 1.5 ms per transistor and period. In the sign-off run one bench run of 336 periods took 11 to 12 minutes of wall time at each corner, the four runs side by side, of which 3.2 to 3.5 minutes are the last analysis and most of the rest the earlier analyses and the reloading of the netlist between runs.
 
 sdm2 adds no transistors beyond these, so we rebuild the plan's CI table at 0.5 s per period:
 
@@ -129,11 +132,11 @@ That is about 90 minutes on eight cores and about 6 hours on two, against the 60
 | Block | Transistors |
 |---|---|
 | int1 (ota 87, bootstrapped switches 20, DAC gates 8, right plates 4, CMFB gates 16) | 135 |
-| int2 (ota 87, bootstrapped switches 20, DAC gates 8, Cs2 returns 8, Cd2 short 8, right plates 4, CMFB gates 16) | 151 |
+| int2 (ota 87, bootstrapped switches 20, DAC gates 8, Cs2 returns 4, Cd2 short 8, right plates 4, CMFB gates 16) | 147 |
 | refs | 35 |
 | clkgen | 28 |
 | comparator | 23 |
 | dacdrive | 12 |
-| total | 384 |
+| total | 380 |
 
 The plan's 200 and the issue's 90 per integrator are both missed: the OTA alone counts 87, 20 of them in the input pair with its dummies, and the bootstrapped switches and the CMFB gates take 36 more per integrator. The servo proposed above would add 43 more per integrator.

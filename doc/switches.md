@@ -1,6 +1,6 @@
 # Bootstrapped sampling switch and the mid-rail gates
 
-The input of Cs1 and the v1 input of Cs2 sit near mid-rail, where a transmission gate of 1.8 V devices nearly turns off at ss, -40 C and 1.62 V. These two switches per side are therefore bootstrapped nfets (`bootstrap_switch`). Two more switches of the second integrator work at mid-rail but carry only differential charge after the first integrator: the Cd2 plate short and the Cs2 return to VCMO. They stay transmission gates, sized here.
+The input of Cs1 and the v1 input of Cs2 sit near mid-rail, where a transmission gate of 1.8 V devices nearly turns off at ss, -40 C and 1.62 V. These two switches per side are therefore bootstrapped nfets (`bootstrap_switch`). Two more switches of the second integrator work at mid-rail, the Cd2 plate short and the Cs2 return to VCMO. What they leave unsettled enters after the first integrator, where it is shaped, so they are transmission gates, sized here.
 
 ## The bootstrapped switch
 
@@ -83,24 +83,25 @@ Nothing in the gate drive itself exceeds VDDA: G - IN is at most 1.80 V at ff. W
 
 ## Mid-rail gates
 
-The Cd2 plate short (phi1) and the Cs2 return to VCMO (phi2) are transmission gates from the tgate generator, sized so that RC stays below T/10 = 9.77 ns at ss, -40 C and 1.62 V. At mid-rail there only the nfet conducts: the pfet of a 2/4 um gate reads 4.1 Mohm against 109 kohm for its nfet. The width and length of the nfet's fingers matter more than the total width.
+The Cd2 plate short (phi1) joins the two left plates of Cd2, which the DAC left at VDDA and VSSA, so the gate starts with the full supply across it and ends at mid-rail. The Cs2 return (phi2) takes each left plate of Cs2 from v1 of its own side to VCMO. Each plate follows v1 on its own side, so a plate starts up to the OTA's swing, 0.6 V, above or below VCMO, and the charge it carries is the whole of Cs2 times that distance, not only the differential part. Below VCMO the plate is the nfet's source and the gate drive grows as the plate falls. Above VCMO the nfet's source is VCMO itself, so its gate-source voltage is fixed at VDDA - VCMO = VDDA/2, 0.81 V at 1.62 V, while the pfet's fades as the plate nears VCMO. At ss and -40 C that is barely above the threshold of an nfet_01v8, so a gate of ordinary devices runs at a small saturation current and cannot move 0.2 pF by several hundred mV within phi2.
 
-| Job | Cell | Capacitor | ron at ss, -40 C, 1.62 V | RC |
-|---|---|---|---|---|
-| Cd2 short | tgate_wn6p0_wp12p0_l0p15_f4 | 0.1 pF | 40.9 kohm | 4.09 ns |
-| Cs2 return | tgate_wn4p0_wp4p0_l1p0_f2 | 0.2 pF | 35.6 kohm | 7.12 ns |
+The Cs2 return is therefore `tgate_lvt_wn6p0_wp2p0_l0p15`, a transmission gate whose nfet is an nfet_01v8_lvt, about 0.25 V lower in threshold, in one finger of 6 um. The pfet of 2 um helps only while the plate is well above VCMO. The finger is wide because the kit's models give narrow fingers a much higher threshold: at ss, -40 C, 1.62 V a plate 0.6 V above VCMO on 0.2 pF comes within 1 mV of it 7.1 ns after the gate opens with one 6 um finger, 12.4 ns with one of 4 um and 35 ns with one of 2 um, and never within the phase with one of 1 um. nfet_01v8 fingers of 6 to 12 um at 0.15 um take 30 ns or more, and the gate first drawn, `tgate_wn4p0_wp4p0_l1p0_f2`, left 170 mV from 0.35 V (single-gate runs of the kit's models, outside the benches).
 
-Both cells are in the primitive sweep and are also signed off in mod.toml. The midrail bench (benches/midrail_ron.sp) measures them with 10 mV across at VDDA/2, and four rows hold RC below T/10 at the three corners and at -40 C and 1.62 V on each (`signoff sim signoff/mod.toml midrail_ron`):
+The Cd2 short is `tgate_wn6p0_wp12p0_l0p15_f4`. Its plates start at the rails, where the nfet or the pfet has the full supply as gate drive, and only the last part of the step is at mid-rail.
+
+Both gates are sized so that RC stays below T/10 = 9.77 ns at ss, -40 C and 1.62 V. The midrail bench (benches/midrail_ron.sp) measures them with 10 mV across at VDDA/2, which is their small-signal end point, and four rows hold RC below T/10 at the three corners and at -40 C and 1.62 V on each (`signoff sim signoff/mod.toml midrail_ron`):
 
 | Corner | Cd2 short (kohm, ns) | Cs2 return (kohm, ns) |
 |---|---|---|
-| tt, 27 C, 1.8 V | 1.42, 0.14 | 8.08, 1.62 |
-| ss, 85 C, 1.62 V | 3.89, 0.39 | 17.5, 3.51 |
-| ff, -40 C, 1.98 V | 0.52, 0.05 | 3.87, 0.77 |
-| tt, -40 C, 1.62 V | 14.2, 1.42 | 24.8, 4.97 |
-| ss, -40 C, 1.62 V | 40.9, 4.09 | 35.6, 7.12 |
-| ff, -40 C, 1.62 V | 5.19, 0.52 | 17.9, 3.58 |
+| tt, 27 C, 1.8 V | 1.42, 0.14 | 0.51, 0.10 |
+| ss, 85 C, 1.62 V | 3.89, 0.39 | 1.40, 0.28 |
+| ff, -40 C, 1.98 V | 0.52, 0.05 | 0.23, 0.05 |
+| tt, -40 C, 1.62 V | 14.2, 1.42 | 1.01, 0.20 |
+| ss, -40 C, 1.62 V | 40.9, 4.09 | 2.25, 0.45 |
+| ff, -40 C, 1.62 V | 5.19, 0.52 | 0.55, 0.11 |
+
+The Cs2 return's large step is judged in the loop instead, by the row cs2_return of the integrator bench (note Integrators): the larger distance of the two Cs2 left plates from VCMO as phi2e falls, at most 6.6 mV, at the corners and at ss, -40 C, 1.62 V. The plan's RC of T/10 leaves exp(-4.5) = 1.1% of a step after the 44 ns window, and 1.1% of 0.6 V is 6.6 mV.
 
 The 2/0.15 plus 4/0.15 um gate that the plan quotes at 92 kohm reads 106 kohm at ss, -40 C, 1.62 V on its schematic and on its extracted cell. We have not found the source of the 15% difference. tests/test_midrail_bench.py runs the bench on the generator's netlists, including that gate just past the limit on 0.1 pF (10.6 ns).
 
-A square-law hand value agrees with the Cs2 gate at tt within a factor of 1.25 (8.1 kohm read against 10.2 kohm), where its nfet has 0.12 V of overdrive. For the Cd2 gate it is 2.8 times too high, because that nfet has only 25 mV of overdrive and conducts mostly below threshold.
+A square-law hand value is 2.8 times too high for the Cd2 gate, because that nfet has only 25 mV of overdrive at mid-rail and conducts mostly below threshold.
