@@ -77,7 +77,7 @@ Findings of the first review
      - With the nulling zero placed on p2, halving Cc also doubles the zero, so the phase margin stays above 55 degrees and the halved-Miller fault escapes.
      - Rz near 1/gm2 from a triode nfet biased by a second-stage replica (PM about 67 degrees, about 50 with Cc/2). PM with Cc/2 is computed at all three corners before the compensation is frozen. If the fault still passes it stays listed as a miss.
      - PM with Cc/2 at three corners and the halved-Miller fault entry on ota_pm (issue 5).
-     - closed: with Rz x gm2 of 1.4 to 1.6 the margin was 57 to 60 degrees on the schematic, too close to the row, so Rz x gm2 is 2.3 to 2.6. Cc/2 still takes the margin to 38 to 41 degrees on the schematic and 31 to 45 degrees on the extracted cell, and the fault ota_half_miller is caught at all three corners (note OTA).
+     - closed: Rz x gm2 is 3.1 to 4.4, from low-threshold nulling devices, with Cc 0.44 pF. Cc/2 takes the ota bench's margin to 39.1 to 54.6 degrees on the extracted cell, and the fault ota_half_miller is caught (note OTA).
    * - DR8
      - serious
      - Swapping the integrator gains (g1 = 1/2, a2 = 1/4) leaves the bitstream of an unclipped loop unchanged, while v1 rises to 1.33 x VDDA.
@@ -101,7 +101,7 @@ Findings of the first review
      - The Tian probe reads T = beta A with beta = 0.77, so an OTA that meets 60 MHz shows 41 to 46 MHz and fails the 50 MHz row.
      - ugbw_mhz is taken from open-loop A with the integrator load attached (open-loop AC, or T/beta with beta from the extracted capacitors). pm_deg is read from T.
      - ota_ugbw and ota_pm rows (issue 5).
-     - closed: ugbw_mhz is the unity-gain frequency of the OTA's own gain, output over the gate voltage in the loaded loop, and pm_deg is read from T of a Middlebrook probe at the gates; 61.6 to 94.4 MHz and 59.6 to 73.3 degrees on the extracted cell
+     - closed: ugbw_mhz is the unity-gain frequency of the OTA's own gain, output over the gate voltage in the loaded loop, and pm_deg is read from T of a Middlebrook probe at the gates; 79.4 to 101.0 MHz and 70.7 to 87.2 degrees on the extracted cell; with the integrators' loads in each phase (rows ota_pm_phi1, ota_pm_phi2, ota_ugbw_phi1, ota_ugbw_phi2) at least 60.0 MHz and 58.9 degrees
    * - DR12
      - moderate
      - A sinc3 of decimation M has 3(M - 1) + 1 taps, so 64 warm-up samples are too few for M = 64, which reads a perfect design as 27 dB of rejection.
@@ -144,7 +144,7 @@ DR13 came from the tgate bench of issue 2. DR14 to DR17 were found by reading th
      - Resetting the left plates of Cd2 to VSSA in phi1 steps their common mode by VDDA/2 each period. The second OTA's virtual grounds then settle at VCMI + Cd2/(Cs2 + Cd2) x VDDA/2, which is 0.25 + (0.1/0.3) x 0.81 = 0.52 V at 1.62 V. At ss and -40 C the input pair needs 1.08 V, which leaves the tail about 0.02 V. Only that crossing shows it.
      - The two left plates of Cd2 are shorted to each other in phi1, and the left plates of Cs2 return to VCMO in phi2 (DR18), both through transmission gates, so no left plate changes its common mode between the phases and no bootstrapped VCMO switch is needed.
      - Plate-short and VCMO gates sized for RC below T/10 at ss, -40 C, 1.62 V, rows cd2_short_rc and cs2_return_rc (issue 10). The integrator bench prints the second OTA's input common mode at every corner (integrator part) and at the crossings (noise part).
-     - gates closed: RC 4.1 ns (Cd2 short) and 0.45 ns (Cs2 return) at ss, -40 C, 1.62 V against 9.77 ns, and the Cs2 plates within 1.3 mV of VCMO at the end of phi2e there (row cs2_return_cold). Common mode open: the integrator bench (row in2_cm_dev) reads 86, 46 and 144 mV at tt, ss and ff, and 97 mV at ss, -40 C, 1.62 V, because int1's output common mode sits 80 to 150 mV below VCMO (note Integrators), pending (mod:spec:in2_cm_dev)
+     - gates closed: RC 4.1 ns (Cd2 short) and 0.45 ns (Cs2 return) at ss, -40 C, 1.62 V against 9.77 ns, and the Cs2 plates within 1.3 mV of VCMO at the end of phi2e there (row cs2_return_cold). Common mode open: the integrator bench (row in2_cm_dev) reads 83, 46 and 142 mV at tt, ss and ff, and 89 mV at ss, -40 C, 1.62 V, because int1's output common mode sits 30 to 135 mV below VCMO (note Integrators), pending (mod:spec:in2_cm_dev)
    * - DR16
      - serious
      - A transient has no device noise unless sources are added, and the sndr bench carried only kT/C sources. With 49 uV of OTA flicker noise instead of 14 uV, the true SNDR at -6 dBFS is about 79.5 dB while the bench reads about 83 dB and passes the 80 dB stretch row.
@@ -162,7 +162,7 @@ DR13 came from the tgate bench of issue 2. DR14 to DR17 were found by reading th
      - With Cd2 and Cs2 both on floating plate shorts, neither carries common-mode charge. The second OTA's input common mode is then restored only through the 3 to 15 fF on each shorted node, with a time constant of 21 to 78 periods, and is still 48 to 165 mV high when the 4,096-sample record starts after a start-up.
      - The left plates of Cs2 return to VCMO in phi2. The common mode of v1 is VCMO, so this brings no step, and Cs2 pins the inputs to VCMI with a time constant of about 2.5 periods. The Cd2 short stays.
      - Integrator bench: recovery of the second OTA's input common mode to within 10 mV of VCMI inside the 100 warm-up periods, from a start with the CMFB control at a rail (integrator part). Rows cm_recovery and in2_cm_dev, and the fault int2_floating_cs2 (issue 18).
-     - open: the Cs2 return is drawn in int2, but the output common mode of both integrators never comes within 10 mV of VCMO (82 to 150 mV below it), which keeps in2_cm_dev over its limit at tt and ff, so the fault cannot be caught yet; pending (mod:spec:cm_recovery, mod:spec:in2_cm_dev, mod:faults:int2_floating_cs2)
+     - open: the Cs2 return is drawn in int2, but the output common mode of both integrators never comes within 10 mV of VCMO (67 to 134 mV below it), which keeps in2_cm_dev over its limit at tt and ff, so the fault cannot be caught yet; pending (mod:spec:cm_recovery, mod:spec:in2_cm_dev, mod:faults:int2_floating_cs2)
    * - DR19
      - moderate
      - The sndr bench now carries the OTA's noise and the model only kT/C. With 49 uV of flicker noise the bench reads about 79.5 dB and the model 83.1 dB, so an exact model fails the 3 dB comparison.
@@ -249,6 +249,8 @@ Faults found in the drawn blocks
      - Fault and fix
    * - 31
      - The Cs2 return's nfet had VDDA/2 of gate drive above VCMO and left plates up to 247 mV off at ss, -40 C, 1.62 V. It is now a low-threshold nfet, and the row cs2_return judges the plates in the loop.
+   * - 32
+     - In phi1 Ci1 alone closes the OTA's loop and Cs2 loads it: 48.5 degrees at ff. Cc is 0.44 pF with low-threshold nulling devices, and the bench ota_phase judges both phases on the extracted integrators.
 
 Notes on the plan
 -----------------
@@ -264,5 +266,5 @@ These came up while the tables were written. They change no limit.
 - In the noise-free loop an offset near 1 or 2 mV puts an idle tone close to 10 kHz, and the psrr estimator then reads up to 2 dB away from the true rejection. The psrr bench carries no trnoise, so its readings share this error at such offsets. At 1.5 and 5.7 mV the error is below 0.4 dB.
 - The idle figure reads 3.8 dB median and above 6 dB in 23 of 200 records of tone-free shaped noise, so the 6 dB stretch limit of idle_tones sits inside the figure's own scatter on 4,096 samples.
 - The .noise integral of the DAC gate charging Cs1 is 0.80 to 0.82 of kT/C at the three corners, because the kit's channel noise at zero Vds is short of 4kT/R by that factor. The sndr bench will size its kT/C sources for kT/C itself, as the behavioural model does. trnoise draws new values on every run whatever the seed, while trrandom repeats under signoff's `.option seed`. The specification asks for trnoise, so sndr_db will move between runs as the plan expects.
-- The OTA (issue 5) departs from the plan in these points, each with its reason in the note OTA. The IBIAS pin of the OTA is a pfet diode, so refs sinks the OTA's 3.75 uA from it, and the pin sits at 0.40 V at ss, -40 C, 1.62 V, which is the compliance refs must meet. No pfet cascode fits under 1.62 V with source-gate voltages of 1.1 to 1.25 V, so the OTA's pfet sources are simple mirrors and the bias path's cascodes are refs' nfets. VCMI follows the input pair's source-gate voltage (0.12 to 0.51 V) instead of sitting at 0.25 V. Rz x gm2 is 2.3 to 2.6 instead of about 1 (DR7). The OTA draws 125 to 131 uA against the 115 uA of the power budget, which at two OTAs adds about 60 uW at tt.
+- The OTA (issue 5) departs from the plan in these points, each with its reason in the note OTA. The IBIAS pin of the OTA is a pfet diode, so refs sinks the OTA's 3.75 uA from it, and the pin sits at 0.40 V at ss, -40 C, 1.62 V, which is the compliance refs must meet. No pfet cascode fits under 1.62 V with source-gate voltages of 1.1 to 1.25 V, so the OTA's pfet sources are simple mirrors and the bias path's cascodes are refs' nfets. VCMI follows the input pair's source-gate voltage (0.12 to 0.51 V) instead of sitting at 0.25 V. Rz x gm2 is 3.1 to 4.4 instead of about 1 (DR7). The OTA draws 125 to 131 uA against the 115 uA of the power budget, which at two OTAs adds about 60 uW at tt.
 - The OTA's in-band input noise is 19 to 22 uV from 10 Hz to 40 kHz, mostly flicker, against the 14 uV of flicker the noise budget holds. The sndr bench will carry it (DR16).

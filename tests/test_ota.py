@@ -3,6 +3,7 @@ import re
 from pathlib import Path
 
 import klayout.db as db
+import numpy as np
 import pytest
 
 from borlap.blocks import ota, route
@@ -44,7 +45,7 @@ def test_schematic_and_layout_draw_the_same_sizes(built):
     """The single devices and Miller capacitors of the schematic carry the sizes the generator draws."""
     netlist = (built / "ota.spice").read_text()
     for device in ota.PMOS + ota.NMOS:
-        line = re.search(rf"^X{device.name} (\S+) (\S+) (\S+) \S+ sky130_fd_pr__{device.kind}_01v8 L=(\S+) W=(\S+) nf=1 m=(\d+)$", netlist, re.M)
+        line = re.search(rf"^X{device.name} (\S+) (\S+) (\S+) \S+ {tech.DEVICES[device.kind]} L=(\S+) W=(\S+) nf=1 m=(\d+)$", netlist, re.M)
         assert line, device.name
         drain, gate, source, l, w, m = line.groups()
         assert (drain, gate, source) == (device.drain, device.gate, device.source)
@@ -60,9 +61,11 @@ def miller_capacitance(folder, side):
     return figures(run_ngspice(folder, deck).stdout)["c"]
 
 
-def test_ugbw_against_gm1_over_cc(built, tmp_path):
-    """The bench's open-loop unity-gain frequency on the schematic at tt, against gm1 / (2 pi Cc) by hand,
-    with gm1 the sum of the eight input fingers' gm at the bench's operating point."""
+def test_gain_bandwidth_against_gm1_over_cc(built, tmp_path):
+    """The open-loop gain times frequency at 10 MHz on the schematic at tt, where the Miller capacitor alone sets the
+    gain, against gm1 / (2 pi Cc) by hand, with gm1 the sum of the eight input fingers' gm at the bench's operating
+    point. The nulling zero and the second pole lie near 70 and 110 MHz, so the unity-gain frequency itself sits
+    above the hand value."""
     lines = bench_deck(ROOT / "benches" / "ota.sp", [built / "ota.spice"])
     fingers = [f"@m.xota.xin.xa_{finger}.msky130_fd_pr__pfet_01v8[gm]" for finger in range(8)]
     probe = [f"let gm1 = {' + '.join(fingers)}", 'echo "gm1 = $&gm1"']
@@ -70,11 +73,13 @@ def test_ugbw_against_gm1_over_cc(built, tmp_path):
     lines[at + 1:at + 1] = probe
     result = run_ngspice(tmp_path, lines)
     found = figures(result.stdout)
-    from borlap.analysis.loop_gain import figures as bench_figures
+    from borlap.analysis.loop_gain import read_ac
 
-    ugbw = bench_figures(tmp_path)["ugbw_mhz"] * 1e6
+    frequency, (_, vy, vout) = read_ac(tmp_path / "dm_v.txt", ["vxd", "vyd", "vod"])
+    near = int(np.argmin(np.abs(frequency - 10e6)))
+    product = abs(vout[near] / vy[near]) * frequency[near]
     hand = found["gm1"] / (2 * math.pi * miller_capacitance(tmp_path / "cap", ota.MILLER))
-    assert 1 / 1.5 < ugbw / hand < 1.5, (ugbw, hand)
+    assert 0.85 < product / hand < 1.15, (product, hand)
 
 
 def test_router_refuses_a_crowded_riser():

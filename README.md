@@ -68,7 +68,7 @@ Time to generate a reference cell and sign it off as one whole process, as the m
 
 ## OTA
 
-`ota` is the modulator's fully differential two-stage Miller OTA, drawn by `borlap/blocks/ota.py` from its schematic `xschem/ota.sch`. Its input pair is the signed-off 70 um2 pair, the first stage has a local common-mode feedback, and the second stage's pfet source is split into a half on the bias and a half on the CMFB pin that the integrator's switched-capacitor CMFB drives. Replicas give VBCM, the CMFB pin voltage at which the output sits at VCMO, and VCMI, the input common mode that leaves the tail its headroom. Each side has a MiM Miller capacitor of 0.378 pF with a triode nfet as nulling resistor, biased from a replica so that Rz x gm2 follows the corners (2.3 to 2.6). The OTA draws 125 to 131 uA and takes 3.75 uA out of its IBIAS pin.
+`ota` is the modulator's fully differential two-stage Miller OTA, drawn by `borlap/blocks/ota.py` from its schematic `xschem/ota.sch`. Its input pair is the signed-off 70 um2 pair, the first stage has a local common-mode feedback, and the second stage's pfet source is split into a half on the bias and a half on the CMFB pin that the integrator's switched-capacitor CMFB drives. Replicas give VBCM, the CMFB pin voltage at which the output sits at VCMO, and VCMI, the input common mode that leaves the tail its headroom. Each side has a MiM Miller capacitor of 0.44 pF with a low-threshold triode nfet as nulling resistor, biased from a replica so that Rz x gm2 follows the corners (3.1 to 4.4). The OTA draws 125 to 131 uA and takes 3.75 uA out of its IBIAS pin.
 
 | Port | Function |
 |---|---|
@@ -85,13 +85,22 @@ The layout puts the pfet cells in a row above a channel of met2 tracks, one for 
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| ota_gain | 60 dB | 72.4 | 72.8 | 72.4 |
-| ota_ugbw | 50 MHz | 72.0 | 61.6 | 94.4 |
-| ota_pm | 55 deg | 65.2 | 73.3 | 59.6 |
-| ota_cmfb_pm (project) | 45 deg | 57.9 | 55.2 | 58.4 |
-| ota_swing (project) | 0.6 V per side | 0.728 | 0.628 | 0.847 |
+| ota_gain | 60 dB | 73.7 | 73.8 | 72.9 |
+| ota_ugbw | 50 MHz | 88.2 | 79.4 | 101.0 |
+| ota_pm | 55 deg | 80.5 | 87.2 | 70.7 |
+| ota_cmfb_pm (project) | 45 deg | 57.3 | 55.0 | 60.8 |
+| ota_swing (project) | 0.6 V per side | 0.738 | 0.638 | 0.847 |
 
-The note OTA gives the sizing by hand, the margins with Cc and with Cc/2 before the compensation was frozen, the runs at ss, -40 C, 1.62 V and ff, 85 C, 1.62 V, where every row holds, the headroom of every device and the cost per period of a clocked integrator slice (0.27 to 0.34 s for 117 transistors, `benches/ota_slice.py`).
+The OTA's loop is closed in both phases of the integrators, and in phi1, with Ci1 alone around it and the second integrator's Cs2 on its output, it crosses highest. `benches/ota_phase.py` holds the extracted int1 and int2 in their loop in each phase, breaks each OTA's loop at the gates of its input pair and reads the margin and the OTA's own unity-gain frequency with those loads, the worse of the two integrators:
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| ota_pm_phi1 (project) | 55 deg | 66.3 | 71.0 | 58.9 |
+| ota_pm_phi2 (project) | 55 deg | 74.9 | 79.7 | 67.2 |
+| ota_ugbw_phi1 (project) | 50 MHz | 70.3 | 60.0 | 84.0 |
+| ota_ugbw_phi2 (project) | 50 MHz | 72.0 | 60.4 | 86.9 |
+
+The note OTA gives the sizing by hand, the compensation and its margins with Cc/2, the margin in each phase, the runs at ss, -40 C, 1.62 V and ff, 85 C, 1.62 V, where every row holds, the headroom of every device and the cost per period of a clocked integrator slice (0.27 to 0.34 s for 117 transistors, `benches/ota_slice.py`).
 
 ## Switches
 
@@ -169,11 +178,11 @@ The note References gives the sizing by hand, the crossings with IBIAS fed throu
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| settle (project) | at most 0.05% after the largest DAC step | 0.029 | 0.034 | 0.080, unmet |
+| settle (project) | at most 0.05% after the largest DAC step | 0.024 | 0.035 | 0.066, unmet |
 | cm_recovery (project) | output common mode within 10 mV of VCMO in at most 100 periods | not within 10 mV, unmet | unmet | unmet |
-| in2_cm_dev (project) | second OTA's input common mode within 50 mV of VCMI | 86, unmet | 46 | 144, unmet |
-| cs2_return (project) | Cs2 left plates within 6.6 mV of VCMO as phi2e falls | 0.76 | 1.09 | 0.42 |
-| cs2_return_cold (project) | the same at ss, -40 C, 1.62 V | | 1.29 | |
+| in2_cm_dev (project) | second OTA's input common mode within 50 mV of VCMI | 83, unmet | 46 | 142, unmet |
+| cs2_return (project) | Cs2 left plates within 6.6 mV of VCMO as phi2e falls | 0.75 | 1.08 | 0.42 |
+| cs2_return_cold (project) | the same at ss, -40 C, 1.62 V | | 1.27 | |
 
 The three unmet figures stand in signoff/pending. The note Integrators gives the sizing, the floor plan, the analysis of the common-mode offset, the model comparison and the measured simulation cost.
 

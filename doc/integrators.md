@@ -56,15 +56,15 @@ From `signoff run signoff/mod.toml` on the extracted cells, and `signoff sim sig
 | Figure | tt | ss | ff | ss, -40 C, 1.62 V | tt, -40 C, 1.62 V | ff, 85 C, 1.62 V | Row |
 |---|---|---|---|---|---|---|---|
 | int1 step (V, differential) | -0.670 | -0.626 | -0.715 | -0.626 | -0.626 | -0.625 | |
-| settle_pct (%) | 0.029 | 0.034 | 0.080 | 0.019 | 0.021 | 0.051 | at most 0.05 |
-| cs2_return_mv | 0.76 | 1.09 | 0.42 | 1.29 | 0.81 | 0.68 | at most 6.6 |
-| error_int2_mv | 1.84 | 0.31 | 1.88 | 0.62 | 0.30 | 1.22 | |
-| output CM after 110 periods from VSSA / VDDA (mV below VCMO) | 128 / 120 | 88 / 82 | 150 / 110 | 88 / 43 | 87 / 39 | 94 / 94 | |
+| settle_pct (%) | 0.024 | 0.035 | 0.066 | 0.032 | 0.027 | 0.045 | at most 0.05 |
+| cs2_return_mv | 0.75 | 1.08 | 0.42 | 1.27 | 0.75 | 0.67 | at most 6.6 |
+| error_int2_mv | 0.91 | 0.22 | 1.62 | 0.44 | 0.01 | 1.10 | |
+| output CM after 110 periods from VSSA / VDDA (mV below VCMO) | 118 / 92 | 67 / 78 | 134 / 124 | 32 / 92 | 77 / 101 | 88 / 76 | |
 | cm_recovery_periods | never | never | never | never | never | never | at most 100 |
-| in2_cm_dev_mv | 86 | 46 | 144 | 97 | 82 | 49 | at most 50 |
-| s_per_period (s) | 0.58 | 0.57 | 0.61 | 0.63 | | | |
+| in2_cm_dev_mv | 83 | 46 | 142 | 89 | 78 | 49 | at most 50 |
+| s_per_period (s) | 0.75 | 0.68 | 0.77 | 0.78 | | | |
 
-cs2_return holds everywhere with a margin of five or more. settle holds at tt, ss, ss, -40 C, 1.62 V and tt, -40 C, 1.62 V and misses at ff and at ff, 85 C, 1.62 V. cm_recovery misses everywhere and in2_cm_dev at tt, ff and both cold crossings. All three stand in signoff/pending. The settling misses and the input common-mode miss follow from the output common mode: at ff int1's outputs sit 110 to 150 mV low, so the lower one swings towards the second stage's triode edge, and Cs2 samples v1 at int1's low common mode and returns it to VCMO, which pushes that error into int2's inputs every period and draws it from VCM. With the Cs2 return complete in every phi2, VCM at the end of phi2e sits 12 mV lower at ff, 85 C, 1.62 V than with the first return gate, whose plates stopped short of VCMO, and up to 110 mV under VDDA/2 at ss, -40 C, 1.62 V.
+cs2_return holds everywhere with a margin of five or more. settle holds at tt, ss and the three crossings and misses at ff. cm_recovery misses everywhere and in2_cm_dev at tt, ff and both cold crossings. All three stand in signoff/pending. The settling misses and the input common-mode miss follow from the output common mode: at ff int1's outputs sit 120 to 135 mV low, so the lower one swings towards the second stage's triode edge, and Cs2 samples v1 at int1's low common mode and returns it to VCMO, which pushes that error into int2's inputs every period and draws it from VCM. With the Cs2 return complete in every phi2, VCM at the end of phi2e sits 12 mV lower at ff, 85 C, 1.62 V than with the first return gate, whose plates stopped short of VCMO, and up to 110 mV under VDDA/2 at ss, -40 C, 1.62 V.
 
 ### The output common-mode offset
 
@@ -80,7 +80,7 @@ The switched-capacitor CMFB settles where the output common mode minus VCMO equa
 | the rest (replica mismatch, drift late in phi2) | -4.7 | +0.9 |
 | total, at the bench's sample | -77.0 | -33.9 |
 
-The largest part is dynamic. In the loop the second stage's nfets carry 93 to 94 uA on average against 77.4 uA at DC, because the first stage's output common mode sits at about 0.700 V late in phi2 against 0.683 V at DC, kicked up when the OTA slews at the start of phi2. The CMFB half must then carry about 55 uA instead of 38.6 uA, which puts the pin 27 mV below VBCM. A DC sweep of the OTA alone moves the needed pin voltage by less than 0.1 mV over 0 to 0.45 V of differential output, so no static term explains it. Charge into the pin through the OTA itself is at most 0.26 fC over three periods, against 4.7 fC moved by Cr. The extracted cells add wiring to the CMFB and Cr nodes and read 82 to 150 mV in the last sign-off run.
+The largest part is dynamic. In the loop the second stage's nfets carry 93 to 94 uA on average against 77.4 uA at DC, because the first stage's output common mode sits at about 0.700 V late in phi2 against 0.683 V at DC, kicked up when the OTA slews at the start of phi2. The CMFB half must then carry about 55 uA instead of 38.6 uA, which puts the pin 27 mV below VBCM. A DC sweep of the OTA alone moves the needed pin voltage by less than 0.1 mV over 0 to 0.45 V of differential output, so no static term explains it. Charge into the pin through the OTA itself is at most 0.26 fC over three periods, against 4.7 fC moved by Cr. The extracted cells add wiring to the CMFB and Cr nodes and read 67 to 134 mV in the last sign-off run.
 
 Attempts, in the same scratch decks at tt (mean of the last 9 to 12 periods and its range over periods, recovery from both CMFB pins at VSSA):
 
@@ -110,7 +110,7 @@ Both comparisons miss at every corner: the gain is 0.8 to 0.9% low and the leak 
 
 ## Simulation cost and CI time
 
-The bench's circuit holds 382 transistors: int1 135, int2 147, refs 35, clkgen 28, comparator 23, dacdrive 12 and the bench's two mirror pfets. It costs 0.57 to 0.63 s of ngspice time per period by the bench's own figure (table above), one thread, default options with reltol 1e-4, about 1.5 ms per transistor and period. In the sign-off run one bench run of 336 periods took 11 to 12 minutes of wall time at each corner, the four runs side by side, of which 3.2 to 3.5 minutes are the last analysis and most of the rest the earlier analyses and the reloading of the netlist between runs.
+The bench's circuit holds 382 transistors: int1 135, int2 147, refs 35, clkgen 28, comparator 23, dacdrive 12 and the bench's two mirror pfets. It costs 0.68 to 0.78 s of ngspice time per period by the bench's own figure (table above), one thread, default options with reltol 1e-4, about 1.9 ms per transistor and period. In the sign-off run one bench run of 336 periods took 13 to 14 minutes of wall time at each corner, the four runs side by side and three more bench runs on the machine, of which 3.8 to 4.4 minutes are the last analysis and most of the rest the earlier analyses and the reloading of the netlist between runs.
 
 sdm2 adds no transistors beyond these, so we rebuild the plan's CI table at 0.5 s per period:
 
