@@ -251,6 +251,8 @@ Faults found in the drawn blocks
      - The Cs2 return's nfet had VDDA/2 of gate drive above VCMO and left plates up to 247 mV off at ss, -40 C, 1.62 V. It is now a low-threshold nfet, and the row cs2_return judges the plates in the loop.
    * - 32
      - In phi1 Ci1 alone closes the OTA's loop and Cs2 loads it: 48.5 degrees at ff. Cc is 0.44 pF with low-threshold nulling devices, and the bench ota_phase judges both phases on the extracted integrators.
+   * - 33
+     - The DAC gate reads 2127 ohm at ss, -40 C, 1.62 V against 2000 ohm. The locked row names its size, so the project row tgate_ron_cold keeps the crossing and stands in signoff/pending.
 
 Notes on the plan
 -----------------

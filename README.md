@@ -53,11 +53,12 @@ A guard ring alone holds no device, and signoff's lvs refuses such a cell in an 
 
 `signoff/prims.toml` lists the 115 cells of the sweep table in `borlap/sweep.py` (15 transmission gates and 5 with a low-threshold nfet, 13 rings of each kind, 4 deep n-well cells, 15 islands, 4 MiM units, 19 pairs, 14 mirrors and 13 capacitor arrays), the four reference benches and five faults. The faults are a cut n-to-p spacing in `tgate`, caught by drc, the deep n-well dropped from `isolated_nfet`, caught by lvs, a mirror with one output stack missing, caught by mirror_ratio, one capacitor group drawn 0.9% narrower than its schematic, which lvs allows and cap_ratio catches, and the two integrator gains of the behavioural model swapped, which `tests/test_loop_design.py` catches through the swing clip. The limits and corners are the locked copies in `signoff/*.limits.toml`.
 
-`signoff run signoff/prims.toml` ends in `SIGNOFF PASS`. drc, lvs and pex pass on all 115 cells and the five faults are caught. The reference rows read as follows on the extracted cells:
+`signoff run signoff/prims.toml` ends in `SIGNOFF OPEN`. drc, lvs and pex pass on all 115 cells, the five faults are caught, and the one open item, the DAC gate at ss, -40 C, 1.62 V, stands in signoff/pending. The reference rows read as follows on the extracted cells:
 
 | Row | Cell | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
 | tgate_ron | tgate_wn1p0_wp3p0_l0p15 | 2000 ohm | 1376 | 1859 | 1050 |
+| tgate_ron_cold (project), -40 C, 1.62 V | tgate_wn1p0_wp3p0_l0p15 | 2000 ohm | 1826 | 2127, pending | 1563 |
 | pair_offset, sigma of 30 samples | diff_pair_pfet_w8p75_l1p0_f8_abba_baab | 1.2 mV | 1.139 | | |
 | mirror_ratio | cascode_mirror_nfet_w8p0_l2p0_wc8p0_lc0p5_r4 | 2% | 0.040 | 0.046 | 0.041 |
 | cap_ratio | cap_array_w13p065_l13p065_r1x4 | 0.2% | 7e-6 | 6e-6 | 8e-6 |

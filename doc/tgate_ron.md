@@ -14,6 +14,16 @@ From `signoff run signoff/prims.toml` on the extracted cell tgate_wn1p0_wp3p0_l0
 
 Near VDD the nfet has only 0.2 V of gate drive, so the pfet carries the current and sets the worst figure at every corner. The margin at ss is 7%.
 
+The project row tgate_ron_cold holds the same figure at -40 C and 1.62 V at each corner (`signoff run signoff/prims.toml`):
+
+| Corner at -40 C, 1.62 V | Low end | High end | ron_ohm |
+|---|---|---|---|
+| tt | 922 | 1826 | 1826 |
+| ss | 1080 | 2127 | 2127 |
+| ff | 791 | 1563 | 1563 |
+
+At ss the pfet's threshold rises in the cold, and the gate misses the limit by 6%. The row stands in signoff/pending with this figure. The locked row tgate_ron names this gate, wn 1 um and wp 3 um, so a wider pfet is not drawn. In the modulator the miss costs nothing measurable: 2.1 kohm on 0.35 pF is 0.74 ns, and the dac bench's plates reach their rails within 0.031 mV at ss, -40 C, 1.62 V (note Clock generator, comparator and DOUT timing).
+
 ## The first choice, wp 2 um
 
 The DAC gate first planned had wp 2 um, and tgate_ron first named that gate. A 2/0.15 um pfet_01v8 is too weak for 2000 ohm near VDD at the slow corner. The gate stays in the sweep as a drawn and signed-off cell, and its figures are kept here as the record of that choice.
