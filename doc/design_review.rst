@@ -253,6 +253,8 @@ Faults found in the drawn blocks
      - In phi1 Ci1 alone closes the OTA's loop and Cs2 loads it: 48.5 degrees at ff. Cc is 0.44 pF with low-threshold nulling devices, and the bench ota_phase judges both phases on the extracted integrators.
    * - 33
      - The DAC gate reads 2127 ohm at ss, -40 C, 1.62 V against 2000 ohm. The locked row names its size, so the project row tgate_ron_cold keeps the crossing and stands in signoff/pending.
+   * - 34
+     - Four statements held only on block benches: VCM's static error, PHI1DB's delay on estimated loads, the DAC's non-overlap on the dac bench's load, and switch_stress's reach. The notes now say where each holds.
 
 Notes on the plan
 -----------------

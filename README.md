@@ -120,6 +120,8 @@ The note OTA gives the sizing by hand, the compensation and its margins with Cc/
 | switch_error (project) | 100 uV | 0.003 | 0.006 | 0.001 |
 | switch_stress (project) | 1.98 V | 1.90 | 1.74 | 2.07, pending |
 
+switch_stress judges MS and MBST only. MOFF and MCB have their gates on PHIB, which the boosted nodes kick above VDDA and below VSSA, and with the clock generator driving PHIB they see more than 1.98 V at tt and ss.
+
 The Cd2 plate short and the Cs2 return to VCMO of the second integrator are `tgate_wn6p0_wp12p0_l0p15_f4` and `tgate_lvt_wn6p0_wp2p0_l0p15` (`borlap/blocks/midrail.py`). The Cs2 return's nfet is an nfet_01v8_lvt, because its source sits on VCMO and its gate drive is only VDDA/2 while it moves a plate by up to 0.6 V. `benches/midrail_ron.sp` holds their RC on 0.1 and 0.2 pF below T/10 at the corners and at -40 C, 1.62 V (4.1 and 0.45 ns at ss there), and the integrator bench's row cs2_return holds the Cs2 plates within 6.6 mV of VCMO at the end of phi2e in the loop. The note Bootstrapped sampling switch and the mid-rail gates gives the sizing and the runs.
 
 ## Clock generator, comparator and DAC drive
@@ -132,10 +134,10 @@ The Cd2 plate short and the Cs2 return to VCMO of the second integrator are `tga
 | PHI1, PHI2 | late phases |
 | PHI1B, PHI2B | their complements |
 | PHI1E, PHI2E | early phases |
-| PHI1DB | phi1's complement, 0.86 to 2.3 ns late |
+| PHI1DB | phi1's complement, 0.86 to 2.3 ns late on the clkgen bench's loads |
 | VDDA, VSSA | supply |
 
-`benches/clkgen.sp` loads each output as sdm2 will:
+`benches/clkgen.sp` loads each output with an estimate made before the integrators were drawn (60 fF on PHI1 and PHI2, 40 fF on the complements, 20 fF on the early phases and PHI1DB). int1, int2 and the comparator as drawn put several times that on PHI1, PHI2, PHI2B and PHI1DB before any wiring of sdm2, and PHI1DB then follows phi1 by several ns. The rows on the bench's loads:
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -170,6 +172,8 @@ The note Clock generator, comparator and DOUT timing gives the timing at every c
 | vcm_err_mc (project) | the same, three sigma of 30 samples | -2.9 to 3.5 | -2.9 to 3.5 | -2.9 to 3.5 |
 | vibias (project) | IBIAS pin at most 0.9 V at 10 uA | 0.655 | 0.642 | 0.678 |
 | ib1_err, ib2_err (project) | each bias within 5% of 3.75 uA | 0.00 | -0.01 | 0.01 |
+
+vcm_err is the static case, with each output on a static load. In operation VCM is also VCMO of both integrators, whose Cs2 returns and CMFB capacitors switch onto it every period, and it moves by more than 10 mV within each period.
 
 The note References gives the sizing by hand, the crossings with IBIAS fed through a PMOS mirror, and the compliance of every output.
 

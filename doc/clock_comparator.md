@@ -15,7 +15,7 @@ Each side is a NOR of the clock and the other side's late phase, followed by fou
 | PHI1DB | phi1's complement, delayed: PHIB of the bootstrapped switches | 20 fF |
 | VDDA, VSSA | supply | |
 
-The loads are the gates that each output drives in sdm2 and their wiring, estimated from the cells drawn so far.
+The loads are estimates made before the integrators were drawn. int1, int2 and the comparator as drawn put several times that on PHI1, PHI2, PHI2B and PHI1DB before any wiring of sdm2. PHI1DB then rises several ns after phi1 falls at tt, later still at ss, -40 C, 1.62 V, and falls several ns after phi1 rises.
 
 ### Timing
 
@@ -31,7 +31,7 @@ From `signoff sim signoff/mod.toml clkgen` on the extracted cell, and `--corner 
 | phi2e falls | phi2 falls (lead) | 2.74 | 3.99 | 1.85 | 4.92 | 3.06 |
 | phi2 falls | phi1 rises (gap) | 4.27 | 6.86 | 2.78 | 6.37 | 4.31 |
 
-phi1 is high for 42.6 to 46.4 ns and phi2 for 41.4 to 45.8 ns over the corners and crossings. PHI1B and PHI2B switch 0.4 to 1.4 ns ahead of their phases, because each late phase is the inverse of its complement. PHI1DB follows phi1 by 0.86 to 2.3 ns, at least the 0.5 ns the switch bench assumes.
+phi1 is high for 42.6 to 46.4 ns and phi2 for 41.4 to 45.8 ns over the corners and crossings. PHI1B and PHI2B switch 0.4 to 1.4 ns ahead of their phases, because each late phase is the inverse of its complement. On the bench's loads PHI1DB follows phi1 by 0.86 to 2.3 ns, at least the 0.5 ns the switch bench assumes. With the drawn blocks' loads it follows by several ns.
 
 The rows clkgen_gap (at least 1.5 ns, the plan's non-overlap at ff) and clkgen_lead (at least 1 ns, the plan's lead) hold at every corner, with 2.72 ns and 1.85 ns at ff. The schematic alone gives 1.58 ns and 1.17 ns at ff, so the rows do not rest on the wiring. The extracted cell is 1.6 to 1.8 times slower than its schematic, because the slow nodes carry the wiring of a 100 um wide cell. The cost is a longer lead at ss, -40 C (5 ns) and an integration phase of 41.4 ns at ss, against the 44 ns the plan's settling budget counts on. The integrator bench will show whether that holds.
 
@@ -133,6 +133,6 @@ From `signoff sim signoff/mod.toml dac` on the extracted cells, and `--corner ss
 | idle enable (mV) | 6.7 | 6.3 | 6.9 | 4.9 | 6.0 | |
 | plate error (mV) | 0.001 | 0.028 | 0.005 | 0.031 | 0.079 | |
 
-The gates turn on 1.5 ns or more after the sampling switch is told to turn off, and the input source gives at most 35 fC, a tenth of what 0.35 pF moved by 0.9 V would take, so the switch and the DAC gates do not overlap. On the schematic alone dac_gap is 1.42 ns at ff, because the clock generator's gap is 1.58 ns there (see Timing above); the row holds on the extracted cells, which are what sdm2 is made of, and would not hold on the schematic. The plates settle to their rails within 0.1 mV, as the gate's 1.9 kohm at most (tgate_ron) on 0.35 pF, 0.7 ns, leaves plenty of phi2.
+On the dac bench, with two bootstrapped switches on PHI1DB, the gates turn on 1.5 ns or more after the sampling switch is told to turn off, and the input source gives at most 35 fC, a tenth of what 0.35 pF moved by 0.9 V would take, so there the switch and the DAC gates do not overlap. With the four switches of int1 and int2 on PHI1DB this fails at ss, -40 C, 1.62 V: a DAC gate's nfet enable crosses mid-supply about 7 ns after phi1 falls, before PHI1DB rises, while int1's sampling switch keeps its gate drive for more than a nanosecond longer, so the input switch and a DAC gate conduct together. Bottom-plate sampling keeps the sample, because the right plate has opened on phi1e before. On the schematic alone dac_gap is 1.42 ns at ff, because the clock generator's gap is 1.58 ns there (see Timing above); the row holds on the extracted cells, which are what sdm2 is made of, and would not hold on the schematic. The plates settle to their rails within 0.1 mV, as the gate's 1.9 kohm at most (tgate_ron) on 0.35 pF, 0.7 ns, leaves plenty of phi2.
 
 One weakness is left: a comparator that has not decided when phi2 begins leaves Y and YB both high, both enables on and each plate between VDDA and VSSA through two gates for the whole phase. The comparator decides 1 mV within 16.8 ns at ss, -40 C, 1.62 V, well inside phi1, so only an input within microvolts of the trip point can do it, but no bench drives one.

@@ -64,7 +64,7 @@ From `signoff run signoff/mod.toml` on the extracted cells, and `signoff sim sig
 | in2_cm_dev_mv | 83 | 46 | 142 | 89 | 78 | 49 | at most 50 |
 | s_per_period (s) | 0.75 | 0.68 | 0.77 | 0.78 | | | |
 
-cs2_return holds everywhere with a margin of five or more. settle holds at tt, ss and the three crossings and misses at ff. cm_recovery misses everywhere and in2_cm_dev at tt, ff and both cold crossings. All three stand in signoff/pending. The settling misses and the input common-mode miss follow from the output common mode: at ff int1's outputs sit 120 to 135 mV low, so the lower one swings towards the second stage's triode edge, and Cs2 samples v1 at int1's low common mode and returns it to VCMO, which pushes that error into int2's inputs every period and draws it from VCM. With the Cs2 return complete in every phi2, VCM at the end of phi2e sits 12 mV lower at ff, 85 C, 1.62 V than with the first return gate, whose plates stopped short of VCMO, and up to 110 mV under VDDA/2 at ss, -40 C, 1.62 V.
+cs2_return holds everywhere with a margin of five or more. settle holds at tt, ss and the three crossings and misses at ff. cm_recovery misses everywhere and in2_cm_dev at tt, ff and both cold crossings. All three stand in signoff/pending. The settling misses and the input common-mode miss follow from the output common mode: at ff int1's outputs sit 120 to 135 mV low, so the lower one swings towards the second stage's triode edge, and Cs2 samples v1 at int1's low common mode and returns it to VCMO, which pushes that error into int2's inputs every period and draws it from VCM. With the Cs2 return complete in every phi2, VCM at the end of phi2e sits 16 mV lower at ff, 85 C, 1.62 V than with the first return gate, whose plates stopped short of VCMO, and up to 100 mV under VDDA/2 at ss, -40 C, 1.62 V. At tt it reads 0.917 to 0.953 V over periods 3 to 62, above VDDA/2, because the bench's input drivers are referred to the VCM node and pump the input sampling charge through it (DR25).
 
 ### The output common-mode offset
 

@@ -61,7 +61,7 @@ benches/refs.sp feeds IBIAS 10 uA from an ideal source, or with `--at mirror=1` 
 | VCM tracking of VDDA at 10 kHz | 0.500 | 0.500 | 0.500 | 0.500 | 0.500 | |
 | refs' own VDDA current (uA) | 6.78 | 5.86 | 8.48 | 5.67 | 6.24 | |
 
-The VCM error is zero to the simulator's precision at every corner, as it must be for two equal devices with equal bias. The rows vcm_err, vibias, ib1_err and ib2_err hold at tt, ss and ff. Through the PMOS mirror the pin and the outputs barely move: the mirror's output gives 0.5% less than its reference at ss, -40 C, 1.62 V, because its drain sits 0.9 V below VDDA while the reference's sits one source-gate voltage below it.
+The VCM error is zero to the simulator's precision at every corner, as it must be for two equal devices with equal bias. This is the static case, with each output on a static load. In operation VCM is also VCMO of both integrators, whose Cs2 returns and CMFB capacitors switch onto it every period, and it moves by more than 10 mV within each period (note Integrators). The rows vcm_err, vibias, ib1_err and ib2_err hold at tt, ss and ff. Through the PMOS mirror the pin and the outputs barely move: the mirror's output gives 0.5% less than its reference at ss, -40 C, 1.62 V, because its drain sits 0.9 V below VDDA while the reference's sits one source-gate voltage below it.
 
 Over 30 fixed-seed mismatch samples (`signoff sim signoff/mod.toml refs`, each corner):
 

@@ -67,7 +67,7 @@ From `signoff sim signoff/mod.toml bootstrap_switch` on the extracted cell, with
 | ss, -40 C, 1.62 V | 0.0005 | 157 / 180 / 207 | 1.42 | 1.52 / 1.65 / 1.27 | 1.56 / 1.74 / 1.67 |
 | ff, 85 C, 1.62 V | 0.017 | 199 / 223 / 248 | 1.36 | 1.53 / 1.65 / 1.27 | 1.51 / 1.71 / 1.68 |
 
-switch_error holds everywhere by six orders of magnitude. switch_stress holds at tt (1.90 V), ss (1.74 V) and both crossings (1.74 and 1.71 V), and misses at ff with 2.07 V. It stays in signoff/pending.
+switch_error holds everywhere by six orders of magnitude. switch_stress holds at tt (1.90 V), ss (1.74 V) and both crossings (1.74 and 1.71 V), and misses at ff with 2.07 V. The row judges MS and MBST only. MOFF and MCB have their gates on PHIB, which the boosted nodes kick above VDDA and below VSSA, and with the clock generator driving PHIB they see more than 1.98 V at tt and ss. It stays in signoff/pending.
 
 ### The stress row at ff
 
