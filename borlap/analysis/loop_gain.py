@@ -83,16 +83,21 @@ def swing(gate, output, least_db=LEAST_GAIN_DB):
     return min(-output[low], output[high]) / 2
 
 
+def differential(voltage, current):
+    """(frequency, loop gain, open-loop gain) from the records of a differential probe's voltage injection (vxd, vyd
+    and the output vod) and current injection (iyd)."""
+    frequency, (vx, vy, vout) = read_ac(voltage, ["vxd", "vyd", "vod"])
+    current_frequency, (iy,) = read_ac(current, ["iyd"])
+    if not np.array_equal(frequency, current_frequency):
+        raise BenchError(f"{Path(voltage).name} and {Path(current).name} have different frequencies")
+    # Both probes inject, so the differential current is twice that of one side
+    return frequency, middlebrook(vx, vy, iy / 2), vout / vy
+
+
 def figures(folder):
     """{name: value} of the ota bench from the files in folder."""
     folder = Path(folder)
-    frequency, (vx, vy, vout) = read_ac(folder / "dm_v.txt", ["vxd", "vyd", "vod"])
-    current_frequency, (iy,) = read_ac(folder / "dm_i.txt", ["iyd"])
-    if not np.array_equal(frequency, current_frequency):
-        raise BenchError("the two differential runs have different frequencies")
-    # Both probes inject, so the differential current is twice that of one side
-    loop = middlebrook(vx, vy, iy / 2)
-    open_loop = vout / vy
+    frequency, loop, open_loop = differential(folder / "dm_v.txt", folder / "dm_i.txt")
     pm, crossing = phase_margin(frequency, loop)
     ugbw, _, _ = unity_crossing(frequency, open_loop)
     found = {"gain_db": 20 * math.log10(abs(open_loop[0])), "ugbw_mhz": ugbw / 1e6, "pm_deg": pm, "loop_crossing_mhz": crossing / 1e6}

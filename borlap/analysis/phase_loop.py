@@ -8,9 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
-from .loop_gain import BenchError, middlebrook, phase_margin, read_ac, unity_crossing
+from .loop_gain import BenchError, differential, phase_margin, unity_crossing
 from .wrdata import RecordError
 
 INTEGRATORS = ("int1", "int2")
@@ -121,13 +119,8 @@ def deck(header, cells, vdd, phases=PHASES):
 
 def loop_figures(folder, phase, name):
     """(phase margin in degrees, loop crossing, open-loop unity-gain frequency and DC gain) of one OTA in one phase."""
-    frequency, (vx, vy, vout) = read_ac(Path(folder) / f"{phase}_{name}_v.txt", ["vxd", "vyd", "vod"])
-    current_frequency, (iy,) = read_ac(Path(folder) / f"{phase}_{name}_i.txt", ["iyd"])
-    if not np.array_equal(frequency, current_frequency):
-        raise BenchError(f"the two runs of {name} in {phase} have different frequencies")
-    # Both probes inject, so the differential current is twice that of one side
-    pm, crossing = phase_margin(frequency, middlebrook(vx, vy, iy / 2))
-    open_loop = vout / vy
+    frequency, loop, open_loop = differential(Path(folder) / f"{phase}_{name}_v.txt", Path(folder) / f"{phase}_{name}_i.txt")
+    pm, crossing = phase_margin(frequency, loop)
     ugbw, _, _ = unity_crossing(frequency, open_loop)
     return pm, crossing, ugbw, 20 * math.log10(abs(open_loop[0]))
 
