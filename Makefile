@@ -51,7 +51,7 @@ mod-cells: env
 signoff-mod: mod-cells
 	signoff run signoff/mod.toml
 
-test: env prims
+test: env prims mod-cells
 	$(PYTHON) -m pytest $(PYTEST_FLAGS)
 
 # The loop study tables are generated; the note Behavioural loop model discusses them.

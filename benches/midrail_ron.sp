@@ -11,7 +11,7 @@ vacd2 acd2 0 {vdd/2-0.005}
 vbcd2 bcd2 0 {vdd/2+0.005}
 
 * CS2 RETURN TO VCMO
-xcs2 acs2 bcs2 vdd 0 vdd 0 tgate_lvt_wn6p0_wp2p0_l0p15
+xcs2 acs2 bcs2 vdd 0 vdd 0 tgate_wn6p0_wp2p0_l0p15
 vacs2 acs2 0 {vdd/2-0.005}
 vbcs2 bcs2 0 {vdd/2+0.005}
 

@@ -77,7 +77,7 @@ Findings of the first review
      - With the nulling zero placed on p2, halving Cc also doubles the zero, so the phase margin stays above 55 degrees and the halved-Miller fault escapes.
      - Rz near 1/gm2 from a triode nfet biased by a second-stage replica (PM about 67 degrees, about 50 with Cc/2). PM with Cc/2 is computed at all three corners before the compensation is frozen. If the fault still passes it stays listed as a miss.
      - PM with Cc/2 at three corners and the halved-Miller fault entry on ota_pm (issue 5).
-     - closed: Rz x gm2 is 3.1 to 4.4, from low-threshold nulling devices, with Cc 0.44 pF. Cc/2 takes the ota bench's margin to 39.1 to 54.6 degrees on the extracted cell, and the fault ota_half_miller is caught (note OTA).
+     - closed: Rz x gm2 is 3.4 to 4.8, from nulling devices biased near threshold, with Cc 0.46 pF. Cc/2 takes the ota bench's margin to 42.3 to 55.7 degrees on the extracted cell, and the fault ota_half_miller is caught (note OTA).
    * - DR8
      - serious
      - Swapping the integrator gains (g1 = 1/2, a2 = 1/4) leaves the bitstream of an unclipped loop unchanged, while v1 rises to 1.33 x VDDA.
@@ -248,13 +248,15 @@ Faults found in the drawn blocks
    * - Issue
      - Fault and fix
    * - 31
-     - The Cs2 return's nfet had VDDA/2 of gate drive above VCMO and left plates up to 247 mV off at ss, -40 C, 1.62 V. It is now a low-threshold nfet, and the row cs2_return judges the plates in the loop.
+     - The Cs2 return's nfet had VDDA/2 of gate drive above VCMO and left plates up to 247 mV off at ss, -40 C, 1.62 V. It is now one short 6 um finger, and the row cs2_return judges the plates in the loop.
    * - 32
-     - In phi1 Ci1 alone closes the OTA's loop and Cs2 loads it: 48.5 degrees at ff. Cc is 0.44 pF with low-threshold nulling devices, and the bench ota_phase judges both phases on the extracted integrators.
+     - In phi1 Ci1 alone closes the OTA's loop and Cs2 loads it: 48.5 degrees at ff. Cc is 0.46 pF with a larger Rz, and the bench ota_phase judges both phases on the extracted integrators.
    * - 33
      - The DAC gate reads 2127 ohm at ss, -40 C, 1.62 V against 2000 ohm. The locked row names its size, so the project row tgate_ron_cold keeps the crossing and stands in signoff/pending.
    * - 34
      - Four statements held only on block benches: VCM's static error, PHI1DB's delay on estimated loads, the DAC's non-overlap on the dac bench's load, and switch_stress's reach. The notes now say where each holds.
+   * - 37
+     - The fixes of issues 31 and 32 used nfet_01v8_lvt, which the specification does not name. The modulator is back on its three devices, with VB and the local CMFB gates rebiased, and a test reads every netlist.
 
 Notes on the plan
 -----------------
@@ -270,5 +272,5 @@ These came up while the tables were written. They change no limit.
 - In the noise-free loop an offset near 1 or 2 mV puts an idle tone close to 10 kHz, and the psrr estimator then reads up to 2 dB away from the true rejection. The psrr bench carries no trnoise, so its readings share this error at such offsets. At 1.5 and 5.7 mV the error is below 0.4 dB.
 - The idle figure reads 3.8 dB median and above 6 dB in 23 of 200 records of tone-free shaped noise, so the 6 dB stretch limit of idle_tones sits inside the figure's own scatter on 4,096 samples.
 - The .noise integral of the DAC gate charging Cs1 is 0.80 to 0.82 of kT/C at the three corners, because the kit's channel noise at zero Vds is short of 4kT/R by that factor. The sndr bench will size its kT/C sources for kT/C itself, as the behavioural model does. trnoise draws new values on every run whatever the seed, while trrandom repeats under signoff's `.option seed`. The specification asks for trnoise, so sndr_db will move between runs as the plan expects.
-- The OTA (issue 5) departs from the plan in these points, each with its reason in the note OTA. The IBIAS pin of the OTA is a pfet diode, so refs sinks the OTA's 3.75 uA from it, and the pin sits at 0.40 V at ss, -40 C, 1.62 V, which is the compliance refs must meet. No pfet cascode fits under 1.62 V with source-gate voltages of 1.1 to 1.25 V, so the OTA's pfet sources are simple mirrors and the bias path's cascodes are refs' nfets. VCMI follows the input pair's source-gate voltage (0.12 to 0.51 V) instead of sitting at 0.25 V. Rz x gm2 is 3.1 to 4.4 instead of about 1 (DR7). The OTA draws 125 to 131 uA against the 115 uA of the power budget, which at two OTAs adds about 60 uW at tt.
+- The OTA (issue 5) departs from the plan in these points, each with its reason in the note OTA. The IBIAS pin of the OTA is a pfet diode, so refs sinks the OTA's 3.75 uA from it, and the pin sits at 0.40 V at ss, -40 C, 1.62 V, which is the compliance refs must meet. No pfet cascode fits under 1.62 V with source-gate voltages of 1.1 to 1.25 V, so the OTA's pfet sources are simple mirrors and the bias path's cascodes are refs' nfets. VCMI follows the input pair's source-gate voltage (0.12 to 0.51 V) instead of sitting at 0.25 V. Rz x gm2 is 3.4 to 4.8 instead of about 1 (DR7). The OTA draws 125 to 131 uA against the 115 uA of the power budget, which at two OTAs adds about 60 uW at tt.
 - The OTA's in-band input noise is 19 to 22 uV from 10 Hz to 40 kHz, mostly flicker, against the 14 uV of flicker the noise budget holds. The sndr bench will carry it (DR16).

@@ -8,11 +8,11 @@ from ngspice_run import bench_deck, figures, run_ngspice
 BENCH = Path(__file__).resolve().parents[1] / "benches" / "midrail_ron.sp"
 LIMIT_NS = 97.65625 / 10  # T/10 at fs = 10.24 MHz
 SLOW_COLD = {"vdd": 1.62, "corner": "ss", "temp": -40}
-SHORT, RETURN = "tgate_wn6p0_wp12p0_l0p15_f4", "tgate_lvt_wn6p0_wp2p0_l0p15"
+SHORT, RETURN = "tgate_wn6p0_wp12p0_l0p15_f4", "tgate_wn6p0_wp2p0_l0p15"
 GATES = {
     SHORT: {"wn": 6.0, "wp": 12.0, "l": 0.15, "fingers": 4},
-    RETURN: {"wn": 6.0, "wp": 2.0, "l": 0.15, "fingers": 1, "lvt": True},
-    "tgate_lvt_wn3p0_wp2p0_l0p15": {"wn": 3.0, "wp": 2.0, "l": 0.15, "fingers": 1, "lvt": True},
+    RETURN: {"wn": 6.0, "wp": 2.0, "l": 0.15, "fingers": 1},
+    "tgate_wn3p0_wp2p0_l0p15": {"wn": 3.0, "wp": 2.0, "l": 0.15, "fingers": 1},
     "tgate_wn4p0_wp8p0_l0p15_f4": {"wn": 4.0, "wp": 8.0, "l": 0.15, "fingers": 4},
     "tgate_wn2p0_wp4p0_l0p15": {"wn": 2.0, "wp": 4.0, "l": 0.15, "fingers": 1},
 }
@@ -45,7 +45,7 @@ def test_chosen_gates_keep_a_fifth_below_the_limit_at_slow_cold(tmp_path):
         assert 0 < found[f"rc_{slot}_ns"] <= 0.8 * LIMIT_NS, f"rc_{slot}_ns = {found[f'rc_{slot}_ns']}"
 
 
-@pytest.mark.parametrize("slot, narrower", [("cd2", "tgate_wn4p0_wp8p0_l0p15_f4"), ("cs2", "tgate_lvt_wn3p0_wp2p0_l0p15")])
+@pytest.mark.parametrize("slot, narrower", [("cd2", "tgate_wn4p0_wp8p0_l0p15_f4"), ("cs2", "tgate_wn3p0_wp2p0_l0p15")])
 def test_narrower_gate_reads_more(tmp_path, slot, narrower):
     (tmp_path / "chosen").mkdir()
     (tmp_path / "narrower").mkdir()

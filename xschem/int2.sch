@@ -93,14 +93,14 @@ C {lab_pin.sym} 300 800 0 0 {name=l58 sig_type=std_logic lab=D0}
 C {lab_pin.sym} 300 820 0 0 {name=l59 sig_type=std_logic lab=D0B}
 C {lab_pin.sym} 400 730 0 0 {name=l60 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 400 870 0 0 {name=l61 sig_type=std_logic lab=VSSA}
-C {tgate_lvt_wn6p0_wp2p0_l0p15.sym} 800 800 0 0 {name=XRP}
+C {tgate_wn6p0_wp2p0_l0p15.sym} 800 800 0 0 {name=XRP}
 C {lab_pin.sym} 700 780 0 0 {name=l62 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 900 800 0 1 {name=l63 sig_type=std_logic lab=VCMO}
 C {lab_pin.sym} 700 800 0 0 {name=l64 sig_type=std_logic lab=PHI2}
 C {lab_pin.sym} 700 820 0 0 {name=l65 sig_type=std_logic lab=PHI2B}
 C {lab_pin.sym} 800 730 0 0 {name=l66 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 800 870 0 0 {name=l67 sig_type=std_logic lab=VSSA}
-C {tgate_lvt_wn6p0_wp2p0_l0p15.sym} 1200 800 0 0 {name=XRN}
+C {tgate_wn6p0_wp2p0_l0p15.sym} 1200 800 0 0 {name=XRN}
 C {lab_pin.sym} 1100 780 0 0 {name=l68 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 1300 800 0 1 {name=l69 sig_type=std_logic lab=VCMO}
 C {lab_pin.sym} 1100 800 0 0 {name=l70 sig_type=std_logic lab=PHI2}

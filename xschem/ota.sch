@@ -109,39 +109,39 @@ C {lab_pin.sym} 320 120 0 1 {name=l75 sig_type=std_logic lab=VBCM}
 C {lab_pin.sym} 280 150 0 0 {name=l76 sig_type=std_logic lab=gr}
 C {lab_pin.sym} 320 180 0 1 {name=l77 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 320 150 0 1 {name=l78 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 500 150 0 0 {name=MAB L=0.5 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 150 0 0 {name=MAB L=2 W=3.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 120 0 1 {name=l79 sig_type=std_logic lab=va}
 C {lab_pin.sym} 480 150 0 0 {name=l80 sig_type=std_logic lab=va}
 C {lab_pin.sym} 520 180 0 1 {name=l81 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 520 150 0 1 {name=l82 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 150 0 0 {name=MBB L=1.2 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 150 0 0 {name=MBB L=0.5 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 120 0 1 {name=l83 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 680 150 0 0 {name=l84 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 720 180 0 1 {name=l85 sig_type=std_logic lab=va}
 C {lab_pin.sym} 720 150 0 1 {name=l86 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 150 0 0 {name=MRA L=4 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 150 0 0 {name=MRA L=6.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 120 0 1 {name=l87 sig_type=std_logic lab=x1a}
-C {lab_pin.sym} 880 150 0 0 {name=l88 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 880 150 0 0 {name=l88 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 920 180 0 1 {name=l89 sig_type=std_logic lab=g}
 C {lab_pin.sym} 920 150 0 1 {name=l90 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 150 0 0 {name=MRB L=4 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 150 0 0 {name=MRB L=6.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 120 0 1 {name=l91 sig_type=std_logic lab=x1b}
-C {lab_pin.sym} 1080 150 0 0 {name=l92 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 1080 150 0 0 {name=l92 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1120 180 0 1 {name=l93 sig_type=std_logic lab=g}
 C {lab_pin.sym} 1120 150 0 1 {name=l94 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 150 0 0 {name=MZA L=0.8 W=5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 150 0 0 {name=MZA L=0.5 W=11 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 120 0 1 {name=l95 sig_type=std_logic lab=x1a}
 C {lab_pin.sym} 1280 150 0 0 {name=l96 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 1320 180 0 1 {name=l97 sig_type=std_logic lab=za}
 C {lab_pin.sym} 1320 150 0 1 {name=l98 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 150 0 0 {name=MZB L=0.8 W=5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 150 0 0 {name=MZB L=0.5 W=11 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 120 0 1 {name=l99 sig_type=std_logic lab=x1b}
 C {lab_pin.sym} 1480 150 0 0 {name=l100 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 1520 180 0 1 {name=l101 sig_type=std_logic lab=zb}
 C {lab_pin.sym} 1520 150 0 1 {name=l102 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -100 0 0 {name=CCA model=cap_mim_m3_1 W=14.6 L=14.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -100 0 0 {name=CCA model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1700 -130 0 0 {name=l103 sig_type=std_logic lab=za}
 C {lab_pin.sym} 1700 -70 0 0 {name=l104 sig_type=std_logic lab=OUTP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1850 -100 0 0 {name=CCB model=cap_mim_m3_1 W=14.6 L=14.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1850 -100 0 0 {name=CCB model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1850 -130 0 0 {name=l105 sig_type=std_logic lab=zb}
 C {lab_pin.sym} 1850 -70 0 0 {name=l106 sig_type=std_logic lab=OUTN}

@@ -6,9 +6,9 @@ import sys
 from ..primitives.tgate import tgate
 
 # Sized for RC below T/10 at ss, -40 C, 1.62 V, where only the nfet conducts at mid-rail. The Cs2 return also moves its
-# plate by up to 0.6 V onto VCMO with its nfet's source on VCMO, so its nfet is of low threshold and one wide finger.
+# plate by up to 0.6 V onto VCMO with its nfet's source on VCMO, so its nfet is one wide finger.
 CD2_SHORT = dict(wn=6.0, wp=12.0, l=0.15, fingers=4)  # across 0.1 pF
-CS2_RETURN = dict(wn=6.0, wp=2.0, l=0.15, fingers=1, lvt=True)  # onto 0.2 pF
+CS2_RETURN = dict(wn=6.0, wp=2.0, l=0.15, fingers=1)  # onto 0.2 pF
 
 
 def midrail(out="build/mod"):

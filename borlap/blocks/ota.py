@@ -21,7 +21,7 @@ INPUT = dict(kind="pfet", w=8.75, l=1.0, fingers=8, pattern="ABBA/BAAB")  # the 
 LOAD = dict(kind="nfet", w=3.5, l=2.0, fingers=4, pattern="ABBA")
 SINK = dict(kind="nfet", w=5.0, l=0.5, fingers=4, pattern="ABBA")
 SOURCE = dict(kind="pfet", w=10.0, l=1.0, fingers=4, pattern="ABBA")  # fixed half on IBIAS, CMFB half on CMFB
-MILLER = 14.6  # side of each Miller capacitor's plate, about 0.44 pF
+MILLER = 15.0  # side of each Miller capacitor's plate, about 0.46 pF
 
 # SINGLE DEVICES: every replica is one finger of the device it copies
 PMOS = [
@@ -39,12 +39,12 @@ NMOS = [
     Device("M3R", "nfet", 3.5, 2.0, 1, "gr", "gr", "VSSA"),
     Device("MSR", "nfet", 3.5, 2.0, 1, "VCMI", "gr", "VSSA"),
     Device("M5R", "nfet", 5.0, 0.5, 1, "VBCM", "gr", "VSSA"),
-    Device("MAB", "nfet", 5.0, 0.5, 1, "va", "va", "VSSA"),
-    Device("MBB", "nfet_lvt", 1.0, 1.2, 1, "vb", "vb", "va"),
-    Device("MRA", "nfet_lvt", 0.42, 4.0, 1, "x1a", "vb", "g"),
-    Device("MRB", "nfet_lvt", 0.42, 4.0, 1, "x1b", "vb", "g"),
-    Device("MZA", "nfet_lvt", 5.0, 0.8, 1, "x1a", "vb", "za"),
-    Device("MZB", "nfet_lvt", 5.0, 0.8, 1, "x1b", "vb", "zb"),
+    Device("MAB", "nfet", 3.5, 2.0, 1, "va", "va", "VSSA"),
+    Device("MBB", "nfet", 5.0, 0.5, 1, "vb", "vb", "va"),
+    Device("MRA", "nfet", 0.42, 6.5, 1, "x1a", "VDDA", "g"),
+    Device("MRB", "nfet", 0.42, 6.5, 1, "x1b", "VDDA", "g"),
+    Device("MZA", "nfet", 11.0, 0.5, 1, "x1a", "vb", "za"),
+    Device("MZB", "nfet", 11.0, 0.5, 1, "x1b", "vb", "zb"),
 ]
 
 # Tracks from the bottom of the channel up: the nfets' nets low, the pfets' high

@@ -1,0 +1,4 @@
+* an instance line cut short
+.subckt top A B VDD VSS
+XN A
+.ends

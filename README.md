@@ -43,7 +43,7 @@ Each generator checks its parameters against the rules in `borlap/tech/sky130.py
 | `cascode_mirror` | `kind`, `w`, `l` of the mirror fingers, `wc`, `lc` of the cascode fingers, whole `ratio` of output to input stacks | IN OUT VSS or VDD |
 | `cap_array` | `w`, `l` of the unit plate, a list of whole `ratios`, `rings` of dummy units | TOP1 BOT1 TOP2 BOT2 ... DUM |
 
-The devices below them (`borlap/devices`) are nfet_01v8 and pfet_01v8 with contacted source and drain columns and a gate bar on either side, rows of fingers whose gates are joined run by run, contact and via arrays, a cap_mim_m3_1 unit, tap strips and rings, and met1 to met4 wires and via stacks.
+The devices below them (`borlap/devices`) are nfet_01v8, nfet_01v8_lvt (for `tgate` only) and pfet_01v8 with contacted source and drain columns and a gate bar on either side, rows of fingers whose gates are joined run by run, contact and via arrays, a cap_mim_m3_1 unit, tap strips and rings, and met1 to met4 wires and via stacks. Every cell of the modulator uses nfet_01v8, pfet_01v8 and cap_mim_m3_1 only, as the specification asks; `tests/test_modulator_devices.py` reads their schematic and extracted netlists and fails on any other device.
 
 The pair, the mirror and the array are drawn for matching. The pair builds each device from two-finger units in a common-centroid pattern, with dummies at both ends of every row, and gives both halves the same wire and the same vias. The mirror is a self-biased stacked cascode of unit stacks, the input stack in the middle. The array places its groups about a common centre inside a ring of dummy units, and each unit has the same stubs and a shield of its own. The note Matched layout in `doc` describes the three layouts and what checks them.
 
@@ -51,9 +51,9 @@ A guard ring alone holds no device, and signoff's lvs refuses such a cell in an 
 
 ## Sign-off
 
-`signoff/prims.toml` lists the 115 cells of the sweep table in `borlap/sweep.py` (15 transmission gates and 5 with a low-threshold nfet, 13 rings of each kind, 4 deep n-well cells, 15 islands, 4 MiM units, 19 pairs, 14 mirrors and 13 capacitor arrays), the four reference benches and five faults. The faults are a cut n-to-p spacing in `tgate`, caught by drc, the deep n-well dropped from `isolated_nfet`, caught by lvs, a mirror with one output stack missing, caught by mirror_ratio, one capacitor group drawn 0.9% narrower than its schematic, which lvs allows and cap_ratio catches, and the two integrator gains of the behavioural model swapped, which `tests/test_loop_design.py` catches through the swing clip. The limits and corners are the locked copies in `signoff/*.limits.toml`.
+`signoff/prims.toml` lists the 116 cells of the sweep table in `borlap/sweep.py` (16 transmission gates and 5 with a low-threshold nfet, 13 rings of each kind, 4 deep n-well cells, 15 islands, 4 MiM units, 19 pairs, 14 mirrors and 13 capacitor arrays), the four reference benches and five faults. The faults are a cut n-to-p spacing in `tgate`, caught by drc, the deep n-well dropped from `isolated_nfet`, caught by lvs, a mirror with one output stack missing, caught by mirror_ratio, one capacitor group drawn 0.9% narrower than its schematic, which lvs allows and cap_ratio catches, and the two integrator gains of the behavioural model swapped, which `tests/test_loop_design.py` catches through the swing clip. The limits and corners are the locked copies in `signoff/*.limits.toml`.
 
-`signoff run signoff/prims.toml` ends in `SIGNOFF OPEN`. drc, lvs and pex pass on all 115 cells, the five faults are caught, and the one open item, the DAC gate at ss, -40 C, 1.62 V, stands in signoff/pending. The reference rows read as follows on the extracted cells:
+`signoff run signoff/prims.toml` ends in `SIGNOFF OPEN`. drc, lvs and pex pass on all 116 cells, the five faults are caught, and the one open item, the DAC gate at ss, -40 C, 1.62 V, stands in signoff/pending. The reference rows read as follows on the extracted cells:
 
 | Row | Cell | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -69,7 +69,7 @@ Time to generate a reference cell and sign it off as one whole process, as the m
 
 ## OTA
 
-`ota` is the modulator's fully differential two-stage Miller OTA, drawn by `borlap/blocks/ota.py` from its schematic `xschem/ota.sch`. Its input pair is the signed-off 70 um2 pair, the first stage has a local common-mode feedback, and the second stage's pfet source is split into a half on the bias and a half on the CMFB pin that the integrator's switched-capacitor CMFB drives. Replicas give VBCM, the CMFB pin voltage at which the output sits at VCMO, and VCMI, the input common mode that leaves the tail its headroom. Each side has a MiM Miller capacitor of 0.44 pF with a low-threshold triode nfet as nulling resistor, biased from a replica so that Rz x gm2 follows the corners (3.1 to 4.4). The OTA draws 125 to 131 uA and takes 3.75 uA out of its IBIAS pin.
+`ota` is the modulator's fully differential two-stage Miller OTA, drawn by `borlap/blocks/ota.py` from its schematic `xschem/ota.sch`. Its input pair is the signed-off 70 um2 pair, the first stage has a local common-mode feedback, and the second stage's pfet source is split into a half on the bias and a half on the CMFB pin that the integrator's switched-capacitor CMFB drives. Replicas give VBCM, the CMFB pin voltage at which the output sits at VCMO, and VCMI, the input common mode that leaves the tail its headroom. Each side has a MiM Miller capacitor of 0.46 pF with a triode nfet as nulling resistor, biased from a replica so that Rz x gm2 follows the corners (3.4 to 4.8), and the local common-mode feedback's triode nfets have their gates on VDDA. The OTA draws 125 to 131 uA and takes 3.75 uA out of its IBIAS pin.
 
 | Port | Function |
 |---|---|
@@ -86,20 +86,20 @@ The layout puts the pfet cells in a row above a channel of met2 tracks, one for 
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| ota_gain | 60 dB | 73.7 | 73.8 | 72.9 |
-| ota_ugbw | 50 MHz | 88.2 | 79.4 | 101.0 |
-| ota_pm | 55 deg | 80.5 | 87.2 | 70.7 |
-| ota_cmfb_pm (project) | 45 deg | 57.3 | 55.0 | 60.8 |
-| ota_swing (project) | 0.6 V per side | 0.738 | 0.638 | 0.847 |
+| ota_gain | 60 dB | 69.8 | 73.0 | 66.0 |
+| ota_ugbw | 50 MHz | 85.6 | 80.8 | 97.3 |
+| ota_pm | 55 deg | 82.0 | 88.3 | 73.2 |
+| ota_cmfb_pm (project) | 45 deg | 72.4 | 58.3 | 82.6 |
+| ota_swing (project) | 0.6 V per side | 0.708 | 0.628 | 0.776 |
 
 The OTA's loop is closed in both phases of the integrators, and in phi1, with Ci1 alone around it and the second integrator's Cs2 on its output, it crosses highest. `benches/ota_phase.py` holds the extracted int1 and int2 in their loop in each phase, breaks each OTA's loop at the gates of its input pair and reads the margin and the OTA's own unity-gain frequency with those loads, the worse of the two integrators:
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| ota_pm_phi1 (project) | 55 deg | 66.3 | 71.0 | 58.9 |
-| ota_pm_phi2 (project) | 55 deg | 74.9 | 79.7 | 67.2 |
-| ota_ugbw_phi1 (project) | 50 MHz | 70.3 | 60.0 | 84.0 |
-| ota_ugbw_phi2 (project) | 50 MHz | 72.0 | 60.4 | 86.9 |
+| ota_pm_phi1 (project) | 55 deg | 67.9 | 72.1 | 61.7 |
+| ota_pm_phi2 (project) | 55 deg | 76.4 | 81.2 | 69.8 |
+| ota_ugbw_phi1 (project) | 50 MHz | 68.0 | 59.8 | 80.4 |
+| ota_ugbw_phi2 (project) | 50 MHz | 69.6 | 60.2 | 83.2 |
 
 The note OTA gives the sizing by hand, the compensation and its margins with Cc/2, the margin in each phase, the runs at ss, -40 C, 1.62 V and ff, 85 C, 1.62 V, where every row holds, the headroom of every device and the cost per period of a clocked integrator slice (0.27 to 0.34 s for 117 transistors, `benches/ota_slice.py`).
 
@@ -122,7 +122,7 @@ The note OTA gives the sizing by hand, the compensation and its margins with Cc/
 
 switch_stress judges MS and MBST only. MOFF and MCB have their gates on PHIB, which the boosted nodes kick above VDDA and below VSSA, and with the clock generator driving PHIB they see more than 1.98 V at tt and ss.
 
-The Cd2 plate short and the Cs2 return to VCMO of the second integrator are `tgate_wn6p0_wp12p0_l0p15_f4` and `tgate_lvt_wn6p0_wp2p0_l0p15` (`borlap/blocks/midrail.py`). The Cs2 return's nfet is an nfet_01v8_lvt, because its source sits on VCMO and its gate drive is only VDDA/2 while it moves a plate by up to 0.6 V. `benches/midrail_ron.sp` holds their RC on 0.1 and 0.2 pF below T/10 at the corners and at -40 C, 1.62 V (4.1 and 0.45 ns at ss there), and the integrator bench's row cs2_return holds the Cs2 plates within 6.6 mV of VCMO at the end of phi2e in the loop. The note Bootstrapped sampling switch and the mid-rail gates gives the sizing and the runs.
+The Cd2 plate short and the Cs2 return to VCMO of the second integrator are `tgate_wn6p0_wp12p0_l0p15_f4` and `tgate_wn6p0_wp2p0_l0p15` (`borlap/blocks/midrail.py`). The Cs2 return's nfet is one 6 um finger, because its source sits on VCMO and its gate drive is only VDDA/2 while it moves a plate by up to 0.6 V. `benches/midrail_ron.sp` holds their RC on 0.1 and 0.2 pF below T/10 at the corners and at -40 C, 1.62 V (4.1 and 4.0 ns at ss there), and the integrator bench's row cs2_return holds the Cs2 plates within 6.6 mV of VCMO at the end of phi2e in the loop. The note Bootstrapped sampling switch and the mid-rail gates gives the sizing and the runs.
 
 ## Clock generator, comparator and DAC drive
 
@@ -183,13 +183,13 @@ The note References gives the sizing by hand, the crossings with IBIAS fed throu
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| settle (project) | at most 0.05% after the largest DAC step | 0.024 | 0.035 | 0.066, unmet |
+| settle (project) | at most 0.05% after the largest DAC step | 0.010 | 0.012 | 0.031 |
 | cm_recovery (project) | output common mode within 10 mV of VCMO in at most 100 periods | not within 10 mV, unmet | unmet | unmet |
-| in2_cm_dev (project) | second OTA's input common mode within 50 mV of VCMI | 83, unmet | 46 | 142, unmet |
-| cs2_return (project) | Cs2 left plates within 6.6 mV of VCMO as phi2e falls | 0.75 | 1.08 | 0.42 |
-| cs2_return_cold (project) | the same at ss, -40 C, 1.62 V | | 1.27 | |
+| in2_cm_dev (project) | second OTA's input common mode within 50 mV of VCMI | 87, unmet | 43 | 141, unmet |
+| cs2_return (project) | Cs2 left plates within 6.6 mV of VCMO as phi2e falls | 1.58 | 2.11 | 0.87 |
+| cs2_return_cold (project) | the same at ss, -40 C, 1.62 V | | 4.42 | |
 
-The three unmet figures stand in signoff/pending. The note Integrators gives the sizing, the floor plan, the analysis of the common-mode offset, the model comparison and the measured simulation cost.
+The unmet figures stand in signoff/pending. The note Integrators gives the sizing, the floor plan, the analysis of the common-mode offset, the model comparison and the measured simulation cost.
 
 ## Behavioural model and estimators
 

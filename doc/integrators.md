@@ -9,7 +9,7 @@
 | Array (units) | cap_array_w13p065_l13p065_r1x4x1x4: Cs1p, Ci1p, Cs1n, Ci1n of 1:4:1:4 x 0.35 pF | cap_array_w6p91_l6p91_r2x1x4x2x1x4: Cs2p, Cd2p, Ci2p, Cs2n, Cd2n, Ci2n of 2:1:4:2:1:4 x 0.1 pF |
 | Sampling (phi1) | bootstrap_switch onto each Cs1 left plate (lp, ln) | bootstrap_switch from v1 onto each Cs2 left plate (sp, sn) |
 | DAC (phi2 and the held bit) | tgate_wn1p0_wp3p0_l0p15 from lp and ln to VDDA and VSSA, four | the same on the Cd2 left plates (dp, dn), four |
-| Mid-rail gates | | Cs2 return to VCMO in phi2 (tgate_lvt_wn6p0_wp2p0_l0p15, two), Cd2 plate short in phi1 (tgate_wn6p0_wp12p0_l0p15_f4, one) |
+| Mid-rail gates | | Cs2 return to VCMO in phi2 (tgate_wn6p0_wp2p0_l0p15, two), Cd2 plate short in phi1 (tgate_wn6p0_wp12p0_l0p15_f4, one) |
 | Right plates | nfets of 2/0.15 um to VCMI in phi1e and to the OTA's input in phi2e, two per side | the same; Cs2 and Cd2 of a side share their right plate |
 | CMFB | Cc 6.8 x 6.8 um (0.098 pF) from each output to the CMFB pin; Cr 3.2 x 3.2 um (23 fF) per side, charged to VCMO - VBCM in phi1 and put across Cc in phi2 through four tgate_wn2p0_wp4p0_l0p15 per side | the same |
 | Transistors | 135 (87 of them the OTA's) | 147 |
@@ -56,15 +56,15 @@ From `signoff run signoff/mod.toml` on the extracted cells, and `signoff sim sig
 | Figure | tt | ss | ff | ss, -40 C, 1.62 V | tt, -40 C, 1.62 V | ff, 85 C, 1.62 V | Row |
 |---|---|---|---|---|---|---|---|
 | int1 step (V, differential) | -0.670 | -0.626 | -0.715 | -0.626 | -0.626 | -0.625 | |
-| settle_pct (%) | 0.024 | 0.035 | 0.066 | 0.032 | 0.027 | 0.045 | at most 0.05 |
-| cs2_return_mv | 0.75 | 1.08 | 0.42 | 1.27 | 0.75 | 0.67 | at most 6.6 |
-| error_int2_mv | 0.91 | 0.22 | 1.62 | 0.44 | 0.01 | 1.10 | |
-| output CM after 110 periods from VSSA / VDDA (mV below VCMO) | 118 / 92 | 67 / 78 | 134 / 124 | 32 / 92 | 77 / 101 | 88 / 76 | |
+| settle_pct (%) | 0.010 | 0.012 | 0.031 | 0.012 | 0.004 | 0.024 | at most 0.05 |
+| cs2_return_mv | 1.58 | 2.11 | 0.87 | 4.42 | 2.44 | 1.39 | at most 6.6 |
+| error_int2_mv | 0.65 | 1.02 | 1.45 | 2.41 | 0.14 | 1.45 | |
+| output CM after 110 periods from VSSA / VDDA (mV below VCMO) | 104 / 97 | 56 / 66 | 91 / 90 | 69 / 52 | 57 / 76 | 77 / 77 | |
 | cm_recovery_periods | never | never | never | never | never | never | at most 100 |
-| in2_cm_dev_mv | 83 | 46 | 142 | 89 | 78 | 49 | at most 50 |
-| s_per_period (s) | 0.75 | 0.68 | 0.77 | 0.78 | | | |
+| in2_cm_dev_mv | 87 | 43 | 141 | 97 | 81 | 50 (49.8) | at most 50 |
+| s_per_period (s) | 0.69 | 0.66 | 0.75 | 0.74 | 0.74 | 0.67 | |
 
-cs2_return holds everywhere with a margin of five or more. settle holds at tt, ss and the three crossings and misses at ff. cm_recovery misses everywhere and in2_cm_dev at tt, ff and both cold crossings. All three stand in signoff/pending. The settling misses and the input common-mode miss follow from the output common mode: at ff int1's outputs sit 120 to 135 mV low, so the lower one swings towards the second stage's triode edge, and Cs2 samples v1 at int1's low common mode and returns it to VCMO, which pushes that error into int2's inputs every period and draws it from VCM. With the Cs2 return complete in every phi2, VCM at the end of phi2e sits 16 mV lower at ff, 85 C, 1.62 V than with the first return gate, whose plates stopped short of VCMO, and up to 100 mV under VDDA/2 at ss, -40 C, 1.62 V. At tt it reads 0.917 to 0.953 V over periods 3 to 62, above VDDA/2, because the bench's input drivers are referred to the VCM node and pump the input sampling charge through it (DR25).
+cs2_return holds everywhere, by a factor of 1.5 or more. settle holds at every corner and crossing. cm_recovery misses everywhere and in2_cm_dev at tt, ff and both cold crossings, and both stand in signoff/pending. The input common-mode miss follows from the output common mode: int1's outputs sit 56 to 104 mV below VCMO at the corners, and Cs2 samples v1 at int1's low common mode and returns it to VCMO, which pushes that error into int2's inputs every period and draws it from VCM. VCM at the instant phi2e falls reads 0.695 to 0.805 V over periods 3 to 62 at ss, -40 C, 1.62 V, up to 115 mV under VDDA/2. At tt it reads 0.920 to 0.953 V, above VDDA/2, because the bench's input drivers are referred to the VCM node and pump the input sampling charge through it (DR25). The crossings ran three at a time beside other simulations, which their s_per_period includes.
 
 ### The output common-mode offset
 

@@ -83,22 +83,22 @@ Nothing in the gate drive itself exceeds VDDA: G - IN is at most 1.80 V at ff. W
 
 ## Mid-rail gates
 
-The Cd2 plate short (phi1) joins the two left plates of Cd2, which the DAC left at VDDA and VSSA, so the gate starts with the full supply across it and ends at mid-rail. The Cs2 return (phi2) takes each left plate of Cs2 from v1 of its own side to VCMO. Each plate follows v1 on its own side, so a plate starts up to the OTA's swing, 0.6 V, above or below VCMO, and the charge it carries is the whole of Cs2 times that distance, not only the differential part. Below VCMO the plate is the nfet's source and the gate drive grows as the plate falls. Above VCMO the nfet's source is VCMO itself, so its gate-source voltage is fixed at VDDA - VCMO = VDDA/2, 0.81 V at 1.62 V, while the pfet's fades as the plate nears VCMO. At ss and -40 C that is barely above the threshold of an nfet_01v8, so a gate of ordinary devices runs at a small saturation current and cannot move 0.2 pF by several hundred mV within phi2.
+The Cd2 plate short (phi1) joins the two left plates of Cd2, which the DAC left at VDDA and VSSA, so the gate starts with the full supply across it and ends at mid-rail. The Cs2 return (phi2) takes each left plate of Cs2 from v1 of its own side to VCMO. Each plate follows v1 on its own side, so a plate starts up to the OTA's swing, 0.6 V, above or below VCMO, and the charge it carries is the whole of Cs2 times that distance, not only the differential part. Below VCMO the plate is the nfet's source and the gate drive grows as the plate falls. Above VCMO the nfet's source is VCMO itself, so its gate-source voltage is fixed at VDDA - VCMO = VDDA/2, 0.81 V at 1.62 V, while the pfet's fades as the plate nears VCMO. At ss and -40 C that is barely above the threshold of an nfet_01v8, so the gate must be wide in one finger.
 
-The Cs2 return is therefore `tgate_lvt_wn6p0_wp2p0_l0p15`, a transmission gate whose nfet is an nfet_01v8_lvt, about 0.25 V lower in threshold, in one finger of 6 um. The pfet of 2 um helps only while the plate is well above VCMO. The finger is wide because the kit's models give narrow fingers a much higher threshold: at ss, -40 C, 1.62 V a plate 0.6 V above VCMO on 0.2 pF comes within 1 mV of it 7.1 ns after the gate opens with one 6 um finger, 12.4 ns with one of 4 um and 35 ns with one of 2 um, and never within the phase with one of 1 um. nfet_01v8 fingers of 6 to 12 um at 0.15 um take 30 ns or more, and the gate first drawn, `tgate_wn4p0_wp4p0_l1p0_f2`, left 170 mV from 0.35 V (single-gate runs of the kit's models, outside the benches).
+The Cs2 return is `tgate_wn6p0_wp2p0_l0p15`, an nfet_01v8 of one 6 um finger and a pfet of 2 um, which helps only while the plate is well above VCMO. The gate first drawn, `tgate_wn4p0_wp4p0_l1p0_f2`, two fingers of 1 um length, left the plates 247 mV from VCMO in the loop at ss, -40 C, 1.62 V. With the single short finger they end within 4.4 mV of VCMO there (note Integrators).
 
 The Cd2 short is `tgate_wn6p0_wp12p0_l0p15_f4`. Its plates start at the rails, where the nfet or the pfet has the full supply as gate drive, and only the last part of the step is at mid-rail.
 
-Both gates are sized so that RC stays below T/10 = 9.77 ns at ss, -40 C and 1.62 V. The midrail bench (benches/midrail_ron.sp) measures them with 10 mV across at VDDA/2, which is their small-signal end point, and four rows hold RC below T/10 at the three corners and at -40 C and 1.62 V on each (`signoff sim signoff/mod.toml midrail_ron`):
+Both gates are sized so that RC stays below T/10 = 9.77 ns at ss, -40 C and 1.62 V. The midrail bench (benches/midrail_ron.sp) measures them with 10 mV across at VDDA/2, which is their small-signal end point, and four rows hold RC below T/10 at the three corners and at -40 C and 1.62 V on each (`signoff run signoff/mod.toml`):
 
 | Corner | Cd2 short (kohm, ns) | Cs2 return (kohm, ns) |
 |---|---|---|
-| tt, 27 C, 1.8 V | 1.42, 0.14 | 0.51, 0.10 |
-| ss, 85 C, 1.62 V | 3.89, 0.39 | 1.40, 0.28 |
-| ff, -40 C, 1.98 V | 0.52, 0.05 | 0.23, 0.05 |
-| tt, -40 C, 1.62 V | 14.2, 1.42 | 1.01, 0.20 |
-| ss, -40 C, 1.62 V | 40.9, 4.09 | 2.25, 0.45 |
-| ff, -40 C, 1.62 V | 5.19, 0.52 | 0.55, 0.11 |
+| tt, 27 C, 1.8 V | 1.42, 0.14 | 1.21, 0.24 |
+| ss, 85 C, 1.62 V | 3.89, 0.39 | 3.92, 0.78 |
+| ff, -40 C, 1.98 V | 0.52, 0.05 | 0.40, 0.08 |
+| tt, -40 C, 1.62 V | 14.2, 1.42 | 7.54, 1.51 |
+| ss, -40 C, 1.62 V | 40.9, 4.09 | 19.8, 3.97 |
+| ff, -40 C, 1.62 V | 5.19, 0.52 | 3.30, 0.66 |
 
 The Cs2 return's large step is judged in the loop instead, by the row cs2_return of the integrator bench (note Integrators): the larger distance of the two Cs2 left plates from VCMO as phi2e falls, at most 6.6 mV, at the corners and at ss, -40 C, 1.62 V. The plan's RC of T/10 leaves exp(-4.5) = 1.1% of a step after the 44 ns window, and 1.1% of 0.6 V is 6.6 mV.
 
