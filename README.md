@@ -43,7 +43,7 @@ Each generator checks its parameters against the rules in `borlap/tech/sky130.py
 | `cascode_mirror` | `kind`, `w`, `l` of the mirror fingers, `wc`, `lc` of the cascode fingers, whole `ratio` of output to input stacks | IN OUT VSS or VDD |
 | `cap_array` | `w`, `l` of the unit plate, a list of whole `ratios`, `rings` of dummy units | TOP1 BOT1 TOP2 BOT2 ... DUM |
 
-The devices below them (`borlap/devices`) are nfet_01v8, nfet_01v8_lvt (for `tgate` only) and pfet_01v8 with contacted source and drain columns and a gate bar on either side, rows of fingers whose gates are joined run by run, contact and via arrays, a cap_mim_m3_1 unit, tap strips and rings, and met1 to met4 wires and via stacks. Every cell of the modulator uses nfet_01v8, pfet_01v8 and cap_mim_m3_1 only, as the specification asks; `tests/test_modulator_devices.py` reads their schematic and extracted netlists and fails on any other device.
+The devices below them (`borlap/devices`) are nfet_01v8, pfet_01v8 and, where a generator asks for it, nfet_01v8_lvt, with contacted source and drain columns and a gate bar on either side, rows of fingers whose gates are joined run by run, contact and via arrays, a cap_mim_m3_1 unit, tap strips and rings, and met1 to met4 wires and via stacks. Every cell of the modulator uses nfet_01v8, pfet_01v8 and cap_mim_m3_1 only, as the specification asks; `tests/test_modulator_devices.py` reads their schematic and extracted netlists and fails on any other device.
 
 The pair, the mirror and the array are drawn for matching. The pair builds each device from two-finger units in a common-centroid pattern, with dummies at both ends of every row, and gives both halves the same wire and the same vias. The mirror is a self-biased stacked cascode of unit stacks, the input stack in the middle. The array places its groups about a common centre inside a ring of dummy units, and each unit has the same stubs and a shield of its own. The note Matched layout in `doc` describes the three layouts and what checks them.
 

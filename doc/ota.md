@@ -38,7 +38,7 @@ VCMI is the input common mode at which the tail keeps a fixed headroom. MPR is t
 
 VB is two diode-connected nfets in series, fed by MPB, one finger of the tail's mirror (3.75 uA). The lower one, MAB, is one finger of the load M3 at the load's current per finger, so it sits at the first stage's output common mode, where the nulling resistors' sources sit. The upper one, MBB, has the length of MZ and runs near threshold, so VB sits one threshold and a small overdrive above the sources of MZ, with the same body effect. MZ then conducts like MBB scaled by their widths, and Rz follows gm5: Rz x gm5 is 3.8, 4.1 and 3.4 at tt, ss and ff, 4.8 at ss, -40 C, 1.62 V and 4.2 at ff, 85 C, 1.62 V (5.9 kohm at tt, extracted cell). At ss, -40 C, 1.62 V the sources of MZ sit at 0.73 V and an nfet there needs about 0.78 V more on its gate before it conducts, so VB reaches 1.54 V and leaves MPB 76 mV, under its saturation voltage of 104 mV. MBB and MZ run near threshold so that this costs little: Rz x gm5 rises to 4.8 there. VB sits at 1.34 to 1.54 V over the corners and crossings.
 
-MRA and MRB have their gates on VDDA, which gives them an overdrive of 0.43 V at tt, 0.30 to 0.55 V at the other corners and 0.11 V at ss, -40 C, 1.62 V. On VB they too would run near threshold. A large step then moves x1a and x1b apart by more than that overdrive, one device turns off while the other conducts much more, the load gates follow the lower output and the first stage's common mode jumps, and the first integrator settled to 0.12% at ss. With the gates on VDDA their resistance, 171 kohm per side at tt, is set by the supply and not by the bias, so it spreads more over the corners (380 kohm at ss, 82 kohm at ff, 531 kohm at ss, -40 C, 1.62 V and 229 kohm at ff, 85 C, 1.62 V). The length of 6.5 um balances two rows: a longer device lowers the CMFB margin at ss, -40 C, 1.62 V, and a shorter one the swing at ff, 85 C, 1.62 V, where the first stage's gain falls with the resistance.
+MRA and MRB have their gates on VDDA, which gives them an overdrive of 0.43 V at tt, 0.30 and 0.55 V at ss and ff, 0.38 V at ff, 85 C, 1.62 V and 0.11 V at ss, -40 C, 1.62 V (extracted cell in the ota bench). On VB they too would run near threshold. A large step then moves x1a and x1b apart by more than that overdrive, one device turns off while the other conducts much more, the load gates follow the lower output and the first stage's common mode jumps, which slows the first integrator's settling several times over. With the gates on VDDA their resistance, 171 kohm per side at tt, is set by the supply and not by the bias, so it spreads more over the corners (380 kohm at ss, 82 kohm at ff, 531 kohm at ss, -40 C, 1.62 V and 229 kohm at ff, 85 C, 1.62 V). The length of 6.5 um balances two rows: a longer device lowers the CMFB margin at ss, -40 C, 1.62 V, and a shorter one the swing at ff, 85 C, 1.62 V, where the first stage's gain falls with the resistance.
 
 The IBIAS pin is a pfet diode, so refs must sink the OTA's bias current from it. The pin sits at 0.69, 0.59 and 0.78 V at tt, ss and ff, 0.40 V at ss, -40 C, 1.62 V and 0.61 V at ff, 85 C, 1.62 V, so the sink needs a compliance of at most 0.40 V. A pfet needs 1.1 to 1.25 V of source-gate voltage here, so no pfet cascode fits under 1.62 V. The OTA's pfet sources are simple mirrors of 1 um length, and the cascode of the bias path belongs to the nfet side in refs.
 
