@@ -39,6 +39,11 @@ def test_broken_netlists_fail(name):
         foreign(case(name), ["top"])
 
 
+def test_a_continuation_line_with_nothing_before_it_fails():
+    with pytest.raises(NetlistError, match="continuation"):
+        foreign({"cut": "+ L=0.15 W=1\n.subckt top A\n.ends\n"}, ["top"])
+
+
 def test_a_top_that_no_netlist_defines_fails():
     with pytest.raises(NetlistError, match="sdm2"):
         foreign(case("devices_clean"), ["sdm2"])

@@ -2,6 +2,8 @@
 
 import re
 
+from .switch_ron import ModelError, logical_lines
+
 ALLOWED = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__cap_mim_m3_1")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?(meg|[fpnumkgt])?$", re.I)
 
@@ -10,42 +12,31 @@ class NetlistError(Exception):
     pass
 
 
-def statements(text, where):
-    """Each statement of a netlist as (line number, tokens), continuation lines joined and comments dropped."""
-    found = []
-    for number, line in enumerate(text.splitlines(), 1):
-        line = re.split(r"\s[$;]", line)[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not found:
-                raise NetlistError(f"{where}:{number}: a continuation line opens the netlist")
-            found[-1][1].extend(line[1:].split())
-            continue
-        found.append((number, line.split()))
-    return found
-
-
 def subcircuits(text, where):
-    """Each subcircuit of a netlist as name -> [(line number, element tokens)]."""
+    """Each subcircuit of a netlist as name -> [element tokens]."""
+    try:
+        lines = logical_lines(text, where)
+    except ModelError as error:
+        raise NetlistError(str(error)) from None
     cells, open_cell = {}, None
-    for number, tokens in statements(text, where):
+    for line in lines:
+        tokens = line.split()
         keyword = tokens[0].lower()
         if keyword == ".subckt":
             if open_cell is not None or len(tokens) < 2:
-                raise NetlistError(f"{where}:{number}: .subckt inside {open_cell} or without a name")
+                raise NetlistError(f"{where}: {line}: .subckt inside {open_cell} or without a name")
             open_cell = tokens[1].lower()
             cells[open_cell] = []
         elif keyword == ".ends":
             if open_cell is None:
-                raise NetlistError(f"{where}:{number}: .ends without .subckt")
+                raise NetlistError(f"{where}: .ends without .subckt")
             open_cell = None
         elif keyword.startswith("."):
             continue
         elif open_cell is None:
-            raise NetlistError(f"{where}:{number}: element {tokens[0]} outside a subcircuit")
+            raise NetlistError(f"{where}: element {tokens[0]} outside a subcircuit")
         else:
-            cells[open_cell].append((number, tokens))
+            cells[open_cell].append(tokens)
     if open_cell is not None:
         raise NetlistError(f"{where}: .subckt {open_cell} is never closed")
     if not cells:
@@ -70,7 +61,7 @@ def foreign(netlists, tops, parasitics=False):
     cells, origin = {}, {}
     for where, text in netlists.items():
         for name, elements in subcircuits(text, where).items():
-            if name in cells and [tokens for _, tokens in cells[name]] != [tokens for _, tokens in elements]:
+            if name in cells and cells[name] != elements:
                 raise NetlistError(f"{where}: subcircuit {name} differs from the one in {origin[name]}")
             cells[name], origin[name] = elements, where
     allowed = {device.lower() for device in ALLOWED}
@@ -82,13 +73,13 @@ def foreign(netlists, tops, parasitics=False):
         seen.add(cell)
         if cell not in cells:
             raise NetlistError(f"no netlist defines subcircuit {cell}")
-        for number, tokens in cells[cell]:
+        for tokens in cells[cell]:
             kind = tokens[0][0].lower()
             if kind in "cr" and parasitics and len(tokens) == 4 and NUMBER.match(tokens[3]):
                 continue
             if kind == "m":
                 if len(tokens) < 6:
-                    raise NetlistError(f"{origin[cell]}:{number}: transistor {tokens[0]} names no model")
+                    raise NetlistError(f"{origin[cell]}: transistor {tokens[0]} names no model")
                 what = tokens[5].lower()
             elif kind == "x":
                 what = reference(tokens)
@@ -102,5 +93,5 @@ def foreign(netlists, tops, parasitics=False):
             elif what.startswith("sky130_"):
                 found.append((cell, tokens[0], what))
             else:
-                raise NetlistError(f"{origin[cell]}:{number}: {tokens[0]} names {what}, which no netlist defines")
+                raise NetlistError(f"{origin[cell]}: {tokens[0]} names {what}, which no netlist defines")
     return sorted(found)
